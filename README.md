@@ -24,7 +24,7 @@ At code 63 the input devices reach moderate inversion, where their gate voltage 
 | d0..d5 | in | gain code N = 1 to 63 (d0 is the LSB), CMOS levels, I_A = N x 160 nA |
 | out_p, out_n | out | V(out_p) - V(out_n) = 0.8 V x_o around vocm = 0.85 V, for a 2 pF load per side |
 
-The blocks are leaf xschem schematics in `xschem/` (bias, dac, gain_cell, ota, rfb), wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads. The schematics are typed out by the scripts in `scripts/schematics/`, and each block's design note is in `doc/blocks/`.
+The blocks are leaf xschem schematics in `xschem/` (bias, dac, gain_cell, ota, rfb), wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads. Each schematic is the source of its block, and each block's design note is in `doc/blocks/`.
 
 ## Results
 
