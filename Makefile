@@ -5,8 +5,8 @@ PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/torus_vga.toml
 
-LEAVES := bias dac gain_cell gain_core ota rfb
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_cell_shorted.spice \
+LEAVES := bias dac gain_core sa_regulator ota rfb
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom
@@ -25,9 +25,9 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
 # the same cell with the quad shorted, for the quad bench
-build/netlist/gain_cell_shorted.spice build/netlist/torus_vga_shorted.spice &: \
-		build/netlist/gain_cell.spice spice/torus_vga.spice scripts/short_quad.tcl
-	tclsh scripts/short_quad.tcl build/netlist/gain_cell.spice build/netlist/gain_cell_shorted.spice \
+build/netlist/gain_core_shorted.spice build/netlist/torus_vga_shorted.spice &: \
+		build/netlist/gain_core.spice spice/torus_vga.spice scripts/short_quad.tcl
+	tclsh scripts/short_quad.tcl build/netlist/gain_core.spice build/netlist/gain_core_shorted.spice \
 	  spice/torus_vga.spice build/netlist/torus_vga_shorted.spice
 
 # kit corners for the plain block decks in benches/block; the ss_cold and ff_hot

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Headroom bench: smallest V_DS - V_dsat over every MOSFET of the channel that carries
-# current and must saturate, at codes 1 and 63 and x_i = -0.8, 0 and +0.8. Runs as a
-# command bench in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+# current and must saturate (mode channel), or over the OTA's second stage with the
+# input driven to full scale (mode swing)
 
 set root [pwd]
 
@@ -13,6 +13,25 @@ set triode {
     xdut.xbias.xm25:*   "DAC fast-charge detector, holds dac_start at ground once dac_bias is up"
     xdut.xdac.*:d?      "bit inverters, logic"
     xdut.xdac.*:db?     "bit inverters, logic"
+    xdut.xcore.*:qen_b  "gain core switches, which conduct in triode"
+    xdut.xcore.*:qen    "gain core switches, which conduct in triode"
+    xdut.xcore.*:rng    "gain core switches, which conduct in triode"
+}
+switch -- [lindex $argv 0] {
+    channel {
+        set codes {1 7 8 31 32 63}
+        set inputs {0 -0.8 0.8}
+        set watched {xdut.*}
+    }
+    swing {
+        set codes {63}
+        set inputs {0 -1 1}
+        set watched {xdut.xota.xm6* xdut.xota.xm7[pn]*}
+    }
+    default {
+        puts stderr "usage: headroom.tcl channel|swing"
+        exit 2
+    }
 }
 
 proc fail {message} {
@@ -33,9 +52,26 @@ proc read_text {path} {
     return [string map [list "\n+" " "] $text]
 }
 
+# ngspice cannot address a vector instance such as xmunit[3] in @m...[vds], so the
+# deck reads a copy of the netlist with the brackets taken out of instance names
+proc plain_names {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^([xX]\S*)(.*)$} $line -> name rest]} {
+            set line [string map {\[ _ \] {}} $name]$rest
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+set netlist [file join $env(SIGNOFF_DIR) netlist_plain.spice]
+set channel [open $netlist w]
+puts $channel [plain_names [read_text $env(SIGNOFF_NETLIST)]]
+close $channel
+
 # subcircuits: name -> list of {instance model gate}
 set subcircuits [dict create]
-foreach path [list $env(SIGNOFF_NETLIST) [file join $root spice torus_vga.spice]] {
+foreach path [list $netlist [file join $root spice torus_vga.spice]] {
     set current ""
     foreach line [split [read_text $path] \n] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
@@ -79,8 +115,13 @@ if {![dict exists $subcircuits torus_vga]} {
 }
 set devices {}
 foreach device [transistors $subcircuits torus_vga xdut] {
-    set exempt 0
+    set exempt 1
     lassign $device path model gate
+    foreach pattern $watched {
+        if {[string match $pattern $path]} {
+            set exempt 0
+        }
+    }
     foreach {pattern reason} $triode {
         if {[string match $pattern $path:$gate]} {
             set exempt 1
@@ -98,7 +139,7 @@ if {[llength $devices] == 0} {
 set deck [open [file join $env(SIGNOFF_DIR) headroom.sp] w]
 puts $deck "* torus-vga headroom"
 puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
+puts $deck ".include $netlist"
 puts $deck ".include [file join $root spice torus_vga.spice]"
 foreach part {fixture code channel} {
     puts $deck ".include [file join $root benches $part.spice]"
@@ -106,10 +147,10 @@ foreach part {fixture code channel} {
 puts $deck "vsupply vdd_src 0 {vdd}"
 puts $deck "vxi xi_ctl 0 0"
 puts $deck ".control"
-foreach code {1 63} {
+foreach code $codes {
     puts $deck "alterparam code = $code"
     puts $deck "reset"
-    foreach input {0 -0.8 0.8} {
+    foreach input $inputs {
         puts $deck "alter vxi dc = $input"
         puts $deck "op"
         foreach device $devices {
@@ -168,7 +209,7 @@ foreach line [split $output \n] {
         fail "ngspice: $line"
     }
 }
-set expected [expr {6 * [llength $devices]}]
+set expected [expr {[llength $codes] * [llength $inputs] * [llength $devices]}]
 if {$count != $expected} {
     fail "$count margins read where $expected were written"
 }

@@ -1,4 +1,4 @@
-* torus-vga output offset at code 63
+* torus-vga output offset at code 63, and at code 1 where only the 1/8 segment runs
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/code.spice
@@ -13,5 +13,11 @@ op
 let rf = (v(replica_a) - v(replica_b))/0.4u
 let offset = 100*(v(out_p) - v(out_n))/(rf*1u)
 echo "offset_pct = $&offset"
+alterparam code = 1
+reset
+op
+let rf = (v(replica_a) - v(replica_b))/0.4u
+let offset = 100*(v(out_p) - v(out_n))/(rf*1u)
+echo "offset_code1_pct = $&offset"
 .endc
 .end

@@ -4,21 +4,20 @@
 .param code=63
 
 * the top level, opened at the OTA inputs, its common-mode sense and the regulator's sense
-xbias vdd 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn bias
-xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias in_p in_n dac
-xcell vdd 0 in_p in_n i_p i_n sa sa_forward sa_ref cell_ibp cell_ibn gain_cell
+xbias vdd 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
+xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n rng rng_b qen qen_b dac
+xcore vdd 0 in_p in_n i_p i_n sa sb rng qen qen_b gain_core
+xreg vdd 0 sa sa_forward sa_ref sb cell_ibp cell_ibn sa_regulator
 xota vdd 0 i_p_forward i_n_forward out_p out_n cm_p_forward cm_n_forward vocm ota_ibp ota_ibn ota
 xrfbp i_p out_n 0 rfb
 xrfbn i_n out_p 0 rfb
 
 * the top level's estimated wire loads
-cw_in_p in_p 0 30f
-cw_in_n in_n 0 30f
 cw_i_p i_p 0 20f
 cw_i_n i_n 0 20f
 cw_out_p out_p 0 40f
 cw_out_n out_n 0 40f
-cw_sa sa 0 20f
+cw_sb sb 0 10f
 cw_dac_bias dac_bias 0 30f
 cw_sa_ref sa_ref 0 20f
 cw_vocm vocm 0 20f
@@ -26,6 +25,12 @@ cw_cell_ibp cell_ibp 0 20f
 cw_cell_ibn cell_ibn 0 20f
 cw_ota_ibp ota_ibp 0 20f
 cw_ota_ibn ota_ibn 0 20f
+cw_rng rng 0 20f
+cw_qen qen 0 20f
+cw_qen_b qen_b 0 20f
+cw_in_p in_p 0 30f
+cw_in_n in_n 0 30f
+cw_sa sa 0 20f
 .nodeset v(i_p)=0.85 v(i_n)=0.85 v(xota.x1p)=0.7 v(xota.x1n)=0.7 v(xota.zp)=0.7 v(xota.zn)=0.7
 + v(xota.vg1)=0.7 v(xota.cmsense)=0.85
 

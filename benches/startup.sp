@@ -1,4 +1,4 @@
-* torus-vga power-up at codes 1 and 63 with x_i = 0.5
+* torus-vga power-up at codes 1, 32 and 63 with x_i = 0.5
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/code.spice
@@ -13,7 +13,7 @@ vxi xi_ctl 0 0.5
 .control
 let settle = 0
 let level = 0
-foreach value 1 63
+foreach value 1 32 63
   alterparam code = $value
   reset
   tran 0.2u 200u 0 0.2u
@@ -29,6 +29,14 @@ foreach value 1 63
   let settle_code = max(vecmax(late_p), vecmax(late_n))*1e6
   let level_code = max(abs(final_p - expect_p), abs(final_n - expect_n))*1000
   echo "code $value: settled after $&settle_code us, level off by $&level_code mV"
+  if $value = 1
+    meas tran in_n_peak_v max v(in_n)
+    meas tran h_n_peak_v max v(xdut.xcore.h_n)
+    meas tran in_n_20us_v find v(in_n) at=20u
+    meas tran h_n_20us_v find v(xdut.xcore.h_n) at=20u
+    meas tran in_n_final_v find v(in_n) at=199u
+    meas tran h_n_final_v find v(xdut.xcore.h_n) at=199u
+  end
   let settle = max(settle, settle_code)
   let level = max(level, level_code)
 end

@@ -1,4 +1,4 @@
-* torus-vga gain-code step from 1 to 63 and back, x_i = 0.5 of code 1
+* torus-vga gain-code steps across both range boundaries and from 1 to 63, x_i = 0.5
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/channel.spice
@@ -7,14 +7,22 @@
 vsupply vdd_src 0 {vdd}
 vxi xi_ctl 0 0.5
 
-* bits 1 to 5 rise at 100 us and fall at 400 us with 10 ns edges, bit 0 stays high
-ed0 d0_drv 0 vdd_src 0 1
-bd1 d1_drv 0 v=v(vdd_src)*v(step)
-bd2 d2_drv 0 v=v(vdd_src)*v(step)
-bd3 d3_drv 0 v=v(vdd_src)*v(step)
-bd4 d4_drv 0 v=v(vdd_src)*v(step)
-bd5 d5_drv 0 v=v(vdd_src)*v(step)
-vstep step 0 pwl(0 0 100u 0 100.01u 1 400u 1 400.01u 0)
+* codes 1, 63, 1, 7, 8, 7, 31, 32, 31 from 0, 100, 300, 500, 600, 800, 1000, 1100
+* and 1300 us, each bit through 1 kOhm with 10 ns edges
+vb0 b0 0 pwl(0 1 600u 1 600.01u 0 800u 0 800.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
+vb1 b1 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 500u 0 500.01u 1 600u 1 600.01u 0
++ 800u 0 800.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
+vb3 b3 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 600u 0 600.01u 1 800u 1 800.01u 0
++ 1000u 0 1000.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
+vb4 b4 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1000u 0 1000.01u 1 1100u 1 1100.01u 0
++ 1300u 0 1300.01u 1)
+vb5 b5 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1100u 0 1100.01u 1 1300u 1 1300.01u 0)
+bd0 d0_drv 0 v=v(vdd_src)*v(b0)
+bd1 d1_drv 0 v=v(vdd_src)*v(b1)
+bd2 d2_drv 0 v=v(vdd_src)*v(b1)
+bd3 d3_drv 0 v=v(vdd_src)*v(b3)
+bd4 d4_drv 0 v=v(vdd_src)*v(b4)
+bd5 d5_drv 0 v=v(vdd_src)*v(b5)
 rd0 d0_drv d0 1k
 rd1 d1_drv d1 1k
 rd2 d2_drv d2 1k
@@ -28,34 +36,47 @@ cd3 d3 0 10f
 cd4 d4 0 10f
 cd5 d5 0 10f
 
-* settling: last time an output is more than 10 mV from its value at the end of
-* the segment; the S_A figure is its largest move from that end value, and the
-* level figure the output common mode's distance from vocm, so a stuck amplifier fails
+* Settling is the last time an output is more than 10 mV from its value at the end
+* of the step's 200 us. A step whose outputs still drift by more than 2 mV over the
+* last 20 us counts as unsettled (1000 us). The level figure is the output common
+* mode's distance from vocm at the end of each step, so a stuck amplifier fails.
 .control
-save v(out_p) v(out_n) v(xdut.sa) v(xdut.vocm) v(step)
-tran 0.2u 800u 0 0.2u
-let up = (time ge 100u) * (time lt 400u)
-let down = time ge 400u
-meas tran end_p_up find v(out_p) at=399u
-meas tran end_n_up find v(out_n) at=399u
-meas tran end_sa_up find v(xdut.sa) at=399u
-meas tran end_p_down find v(out_p) at=799u
-meas tran end_n_down find v(out_n) at=799u
-meas tran end_sa_down find v(xdut.sa) at=799u
-meas tran end_vocm find v(xdut.vocm) at=799u
-let late_up = up*(time - 100u)*((abs(v(out_p) - end_p_up) gt 0.01) + (abs(v(out_n) - end_n_up) gt 0.01) gt 0)
-let late_down = down*(time - 400u)*((abs(v(out_p) - end_p_down) gt 0.01) + (abs(v(out_n) - end_n_down) gt 0.01) gt 0)
-let settle_up_us = vecmax(late_up)*1e6
-let settle_down_us = vecmax(late_down)*1e6
-let sa_up_mv = vecmax(up*abs(v(xdut.sa) - end_sa_up))*1000
-let sa_down_mv = vecmax(down*abs(v(xdut.sa) - end_sa_down))*1000
-let level_up = abs((end_p_up + end_n_up)/2 - end_vocm)
-let level_down = abs((end_p_down + end_n_down)/2 - end_vocm)
-let level_error_mv = max(level_up, level_down)*1000
+save v(out_p) v(out_n) v(xdut.sa) v(xdut.vocm)
+tran 0.2u 1500u 0 0.2u
+compose starts values 100e-6 600e-6 1100e-6 300e-6 800e-6 1300e-6
+let settle_up_us = 0
+let settle_down_us = 0
+let level_error_mv = 0
+foreach step 0 1 2 3 4 5
+  let start = starts[$step]
+  let finish = start + 199e-6
+  let early = finish - 20e-6
+  meas tran end_p find v(out_p) at=$&finish
+  meas tran end_n find v(out_n) at=$&finish
+  meas tran early_p find v(out_p) at=$&early
+  meas tran early_n find v(out_n) at=$&early
+  meas tran end_vocm find v(xdut.vocm) at=$&finish
+  let window = (time gt start)*(time lt finish)
+  let away = (abs(v(out_p) - end_p) gt 0.01) + (abs(v(out_n) - end_n) gt 0.01) gt 0
+  let late = vecmax(window*away*(time - start))*1e6
+  if abs(end_p - early_p) > 0.002 | abs(end_n - early_n) > 0.002
+    let late = 1000
+  end
+  let level = abs((end_p + end_n)/2 - end_vocm)*1000
+  echo "step at $&start s: settled after $&late us, common mode off by $&level mV"
+  if $step < 3
+    let settle_up_us = max(settle_up_us, late)
+  else
+    let settle_down_us = max(settle_down_us, late)
+  end
+  let level_error_mv = max(level_error_mv, level)
+end
+meas tran end_sa find v(xdut.sa) at=299u
+let up = (time gt 100u)*(time lt 300u)
+let sa_up_mv = vecmax(up*abs(v(xdut.sa) - end_sa))*1000
 echo "level_error_mv = $&level_error_mv"
 echo "settle_up_us = $&settle_up_us"
 echo "settle_down_us = $&settle_down_us"
 echo "sa_up_mv = $&sa_up_mv"
-echo "sa_down_mv = $&sa_down_mv"
 .endc
 .end

@@ -3,23 +3,22 @@
 .subckt torus_vga vdd vss iref in_p in_n d0 d1 d2 d3 d4 d5 out_p out_n
 
 * leaves
-xbias vdd vss iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn bias
-xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias in_p in_n dac
-xcell vdd vss in_p in_n i_p i_n sa sa sa_ref cell_ibp cell_ibn gain_cell
+xbias vdd vss iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
+xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n rng rng_b qen qen_b dac
+xcore vdd vss in_p in_n i_p i_n sa sb rng qen qen_b gain_core
+xreg vdd vss sa sa sa_ref sb cell_ibp cell_ibn sa_regulator
 xota vdd vss i_p i_n out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
 xrfbp i_p out_n vss rfb
 xrfbn i_n out_p vss rfb
 
-* estimated wire loads of the schematic
-* Metal 1 and 2 at about 0.1 fF/um over the routes of a 300 um by 200 um floorplan.
-* They go once the gain cell is drawn and extracted.
-cw_in_p in_p vss 30f
-cw_in_n in_n vss 30f
+* estimated wire loads of the routes between the leaves
+* Metal 1 and 2 at about 0.1 fF/um over a 300 um by 200 um floorplan. The gain
+* core's own wiring comes from its extracted layout.
 cw_i_p i_p vss 20f
 cw_i_n i_n vss 20f
 cw_out_p out_p vss 40f
 cw_out_n out_n vss 40f
-cw_sa sa vss 20f
+cw_sb sb vss 10f
 cw_dac_bias dac_bias vss 30f
 cw_sa_ref sa_ref vss 20f
 cw_vocm vocm vss 20f
@@ -27,5 +26,13 @@ cw_cell_ibp cell_ibp vss 20f
 cw_cell_ibn cell_ibn vss 20f
 cw_ota_ibp ota_ibp vss 20f
 cw_ota_ibn ota_ibn vss 20f
+cw_rng rng vss 20f
+cw_qen qen vss 20f
+cw_qen_b qen_b vss 20f
+
+* estimated wiring of the gain core while it runs as a schematic
+cw_in_p in_p vss 30f
+cw_in_n in_n vss 30f
+cw_sa sa vss 20f
 
 .ends torus_vga

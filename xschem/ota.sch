@@ -167,7 +167,7 @@ C {lab_pin.sym} 920 -300 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 920 -330 0 0 {name=l31 lab=vbt}
 C {lab_pin.sym} 920 -270 0 0 {name=l32 lab=vss}
 T {tail unit, L 10 for low gds} 960 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCRA
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCR[1:0]
 W=4
 L=1
 nf=1
@@ -186,24 +186,6 @@ C {lab_pin.sym} 20 0 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=ota_ibn}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=nref}
 T {cascodes, same units as the sinks} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 0 0 0 {name=MCRB
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 100 0 0 0 {name=l37 lab=vcn}
-C {lab_pin.sym} 140 0 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 140 -30 0 0 {name=l39 lab=ota_ibn}
-C {lab_pin.sym} 140 30 0 0 {name=l40 lab=nref}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNRA_1
 W=6
 L=20
@@ -551,7 +533,7 @@ C {lab_pin.sym} 280 950 0 0 {name=l115 lab=in_n}
 C {lab_pin.sym} 320 950 0 0 {name=l116 lab=vss}
 C {lab_pin.sym} 320 920 0 0 {name=l117 lab=x1n}
 C {lab_pin.sym} 320 980 0 0 {name=l118 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 150 1150 0 0 {name=M5A
+C {sky130_fd_pr/nfet_01v8.sym} 150 1150 0 0 {name=M5[1:0]
 W=20
 L=10
 nf=1
@@ -570,24 +552,6 @@ C {lab_pin.sym} 170 1150 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 170 1120 0 0 {name=l121 lab=tail}
 C {lab_pin.sym} 170 1180 0 0 {name=l122 lab=vss}
 T {tail 2 uA, two units} 210 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 270 1150 0 0 {name=M5B
-W=20
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 250 1150 0 0 {name=l123 lab=vbt}
-C {lab_pin.sym} 290 1150 0 0 {name=l124 lab=vss}
-C {lab_pin.sym} 290 1120 0 0 {name=l125 lab=tail}
-C {lab_pin.sym} 290 1180 0 0 {name=l126 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 750 0 0 {name=M6P
 W=64
 L=4
@@ -625,7 +589,7 @@ C {lab_pin.sym} 980 750 0 0 {name=l131 lab=x1n}
 C {lab_pin.sym} 1020 750 0 0 {name=l132 lab=vdd}
 C {lab_pin.sym} 1020 720 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1020 780 0 0 {name=l134 lab=out_n}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=M7PA
+C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=M7P[3:0]
 W=4
 L=4
 nf=1
@@ -644,61 +608,7 @@ C {lab_pin.sym} 720 1050 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 720 1020 0 0 {name=l137 lab=out_p}
 C {lab_pin.sym} 720 1080 0 0 {name=l138 lab=vss}
 T {4 uA sink, driven by the CMFB} 760 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1050 0 0 {name=M7PB
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1050 0 0 {name=l139 lab=vbc}
-C {lab_pin.sym} 840 1050 0 0 {name=l140 lab=vss}
-C {lab_pin.sym} 840 1020 0 0 {name=l141 lab=out_p}
-C {lab_pin.sym} 840 1080 0 0 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1050 0 0 {name=M7PC
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 1050 0 0 {name=l143 lab=vbc}
-C {lab_pin.sym} 960 1050 0 0 {name=l144 lab=vss}
-C {lab_pin.sym} 960 1020 0 0 {name=l145 lab=out_p}
-C {lab_pin.sym} 960 1080 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1050 0 0 {name=M7PD
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1050 0 0 {name=l147 lab=vbc}
-C {lab_pin.sym} 1080 1050 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 1080 1020 0 0 {name=l149 lab=out_p}
-C {lab_pin.sym} 1080 1080 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1250 0 0 {name=M7NA
+C {sky130_fd_pr/nfet_01v8.sym} 700 1250 0 0 {name=M7N[3:0]
 W=4
 L=4
 nf=1
@@ -716,60 +626,6 @@ C {lab_pin.sym} 680 1250 0 0 {name=l151 lab=vbc}
 C {lab_pin.sym} 720 1250 0 0 {name=l152 lab=vss}
 C {lab_pin.sym} 720 1220 0 0 {name=l153 lab=out_n}
 C {lab_pin.sym} 720 1280 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1250 0 0 {name=M7NB
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1250 0 0 {name=l155 lab=vbc}
-C {lab_pin.sym} 840 1250 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} 840 1220 0 0 {name=l157 lab=out_n}
-C {lab_pin.sym} 840 1280 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1250 0 0 {name=M7NC
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 1250 0 0 {name=l159 lab=vbc}
-C {lab_pin.sym} 960 1250 0 0 {name=l160 lab=vss}
-C {lab_pin.sym} 960 1220 0 0 {name=l161 lab=out_n}
-C {lab_pin.sym} 960 1280 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1250 0 0 {name=M7ND
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1250 0 0 {name=l163 lab=vbc}
-C {lab_pin.sym} 1080 1250 0 0 {name=l164 lab=vss}
-C {lab_pin.sym} 1080 1220 0 0 {name=l165 lab=out_n}
-C {lab_pin.sym} 1080 1280 0 0 {name=l166 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1900 750 0 0 {name=RZP
 W=0.35
 L=73
@@ -841,7 +697,7 @@ C {lab_pin.sym} 2420 450 0 0 {name=l188 lab=vdd}
 C {lab_pin.sym} 2420 420 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 2420 480 0 0 {name=l190 lab=vcmfb}
 T {0.5 uA, short for a fast mirror} 2460 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 450 0 0 {name=M13A
+C {sky130_fd_pr/pfet_01v8.sym} 2600 450 0 0 {name=M13[1:0]
 W=4
 L=2
 nf=1
@@ -860,24 +716,6 @@ C {lab_pin.sym} 2620 450 0 0 {name=l192 lab=vdd}
 C {lab_pin.sym} 2620 420 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} 2620 480 0 0 {name=l194 lab=vbc}
 T {two units, 1 uA} 2660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 450 0 0 {name=M13B
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2700 450 0 0 {name=l195 lab=vcmfb}
-C {lab_pin.sym} 2740 450 0 0 {name=l196 lab=vdd}
-C {lab_pin.sym} 2740 420 0 0 {name=l197 lab=vdd}
-C {lab_pin.sym} 2740 480 0 0 {name=l198 lab=vbc}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 650 0 0 {name=MN7D
 W=4
 L=4

@@ -51,13 +51,14 @@ print sink_p sink_n
 * second stage headroom over the sweep
 save vs out_p out_n in_p in_n rep
 save @m.xota.xm6p.msky130_fd_pr__pfet_01v8[vds] @m.xota.xm6p.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xota.xm7pa.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm7pa.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xota.xmn7d.msky130_fd_pr__nfet_01v8[vdsat]
 dc vs 0 3 0.05
 let x = 2 - v(vs)
 let vd = v(out_p) - v(out_n)
 let vcm = (v(out_p) + v(out_n))/2
 let m6_margin = abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8[vdsat])
-let m7_margin = @m.xota.xm7pa.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm7pa.msky130_fd_pr__nfet_01v8[vdsat]
+* a sink unit M7P[k] shares gate and current with its diode MN7D, so it has MN7D's V_dsat
+let m7_margin = v(out_p) - @m.xota.xmn7d.msky130_fd_pr__nfet_01v8[vdsat]
 let x = x[20,60]
 let vd = vd[20,60]
 let vcm = vcm[20,60]

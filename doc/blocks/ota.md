@@ -16,7 +16,7 @@ The output amplifier is a fully differential two-stage Miller OTA wired as a tra
 
 ## Circuit
 
-The first stage is the NMOS pair M1/M2 with a 2 uA tail (M5A/M5B) and PMOS loads M3/M4. The load gates sit on `vg1`, the midpoint of two 2 MOhm resistors across the first-stage outputs `x1p` and `x1n`. This makes the first stage look like a diode load to common-mode signals and like a current-source load to differential ones. The second stage is M6P/M6N (PMOS, 4 uA, exactly four times the load width at the same length) into NMOS sinks M7P/M7N, with a 2.6 pF Miller capacitor and a nulling resistor of about 75 kOhm on each side.
+The first stage is the NMOS pair M1/M2 with a 2 uA tail (M5, two units) and PMOS loads M3/M4. The load gates sit on `vg1`, the midpoint of two 2 MOhm resistors across the first-stage outputs `x1p` and `x1n`. This makes the first stage look like a diode load to common-mode signals and like a current-source load to differential ones. The second stage is M6P/M6N (PMOS, 4 uA, exactly four times the load width at the same length) into NMOS sinks M7P/M7N, with a 2.6 pF Miller capacitor and a nulling resistor of about 75 kOhm on each side.
 
 The CMFB senses `cm_p` and `cm_n` through two 2 MOhm resistors with 0.3 pF across each, and compares the midpoint with vocm in the NMOS pair M8/M9. M8's current is mirrored (M11 to M13, 1:2) into the diode MN7D, which sets all of the second-stage sinks (1:4). The second-stage PMOS current is fixed by the first-stage load through the 1:4 ratio, so the CMFB only has to match the sinks to it.
 
@@ -33,17 +33,17 @@ The start-up path is MPB3 (a weak pull-up on `kick`), the detector MSD (gate on 
 | M1, M2 | 40/2 | weak inversion for gm, 80 um2 each for offset. Input capacitance 0.36 pF |
 | M3, M4 | 16/4 | 1 uA, W/L 4 keeps V_SG near 1.0 V so M1 has drain room at ss_cold. 64 um2 for offset |
 | RLP, RLN | 0.35/270 res_xhigh_po | 2 MOhm each, sets the first-stage CM level at low impedance |
-| M5A, M5B, MNBT | 20/10 | 1 uA units, long for low output conductance (see above), W/L 2 for 0.1 V of saturation voltage |
+| M5[1:0], MNBT | 20/10 | 1 uA units, long for low output conductance (see above), W/L 2 for 0.1 V of saturation voltage |
 | M6P, M6N | 64/4 | four load widths, 4 uA |
-| M7P*, M7N*, MN7D | 4/4, four per side | 1 uA units, saturated down to 0.39 V output at ss_cold |
+| M7P[3:0], M7N[3:0], MN7D | 4/4, four per side | 1 uA units, saturated down to 0.39 V output at ss_cold |
 | RZP, RZN | 0.35/73 res_high_po | about 75 kOhm, LHP zero. Set for phase margin at ff_hot. res_high_po has a linear model, which keeps the operating-point search clean (see `doc/failures.md`) |
 | CCP, CCN | 36/36 MIM | 2.6 pF, loop crossover 0.75 to 1.25 MHz |
 | RCP, RCN, CCMP, CCMN | 0.35/270, 12/12 MIM | 2 MOhm and 0.3 pF, a light load next to R_f, wide-band sensing |
 | M8, M9 | 16/4 | 0.5 uA each, 64 um2 for the CM offset |
-| M11, M12, M13A/B | 4/2 PMOS | short mirror, its poles stay far above the 0.3 MHz CM crossover |
+| M11, M12, M13[1:0] | 4/2 PMOS | short mirror, its poles stay far above the 0.3 MHz CM crossover |
 | M10, MNB2 | 4/4 | CMFB tail 1 uA |
 | MNS1_*, MNS2_*, MNRA_*, MNRB_* | 6/20, three in series | sinks and reference, 0.5 uA per stack |
-| MCS1, MCS2, MCRA, MCRB | 4/1 | cascodes |
+| MCS1, MCS2, MCR[1:0] | 4/1 | cascodes |
 | MNCB | 1/20 | cascode bias at 1 uA, vcn about 1.0 V |
 | MPB0, MPB1, MPB2, MPB4 | 32/1 | 1 uA units. W/L 32 keeps the `ota_ibp` pin within VDD - 1.03 V at ss_cold |
 | MPB3, MSD, MSP, MSN | 1/4, 1/4, 1/1, 1/1 | start-up |
