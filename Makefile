@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/torus_vga.toml
 
-LEAVES := bias dac gain_cell ota rfb
+LEAVES := bias dac gain_cell sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_cell_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
