@@ -20,13 +20,13 @@ The load on `sa` is a current sink (the DAC current through the input diodes), s
 
 Cc (1.8 pF MIM from `x` to `sa`) splits the poles. The second pole sits at roughly the pass device's gm over the capacitance on `sa`, which is lowest at code 1, where Mpass carries only the load and the bleed. The bleed (Mbleed, 1 uA) keeps that gm up, and the crossover is set near 150 kHz by the amplifier tail (Mtail, about 0.15 uA) and Cc. Note that the gain core's input diodes make the load look larger than the 3 pF of well capacitance near the crossover at code 1, because the gate nodes G (up to 4 pF per side) follow `sa` through the diodes up to gm/C_G, about 90 kHz at code 1. The loop bench therefore runs two loads: a plain sink with 3 pF, and the input segments as diodes with their DAC sinks and 4 pF on each gate node. The diode load is the harder case and gives the lower margins.
 
-With the first cut's compensation (0.8 pF and a 0.25 uA tail), the 3 pF on `sa` left only 50 degrees at code 1 (ff_hot, sink load). A larger Cc and half the tail current moved the crossover from about 500 kHz down to 150 kHz, and the margin at code 1 went up to 73 degrees.
+With the first cut's compensation (0.8 pF and a 0.25 uA tail), the 3 pF on `sa` left only 50 degrees at code 1 (ff_hot, sink load). A larger Cc and a smaller tail current (about 0.15 uA) moved the crossover from about 500 kHz down to 150 kHz, and the margin at code 1 went up to 73 degrees.
 
 Every NMOS current source is a copy of one unit (W/L = 4/4, 0.25 uA), so the ratios hold over the corners: Mbn has four units, each follower sink one, and Mbleed four. Mtail is the same width at L = 8. The first cut's 1 and 0.5 um wide sinks under a 2 um wide diode carried 17 % and 28 % less than their nominal current at ss_cold, because the threshold depends on the width. The first cut's tail also had only 9 mV of saturation margin at ss_cold. The wider followers and pair raise its drain by about 70 mV, and its lower current density lowers its V_dsat.
 
 ## I_B source
 
-Mbp and Mib are identical, with their gates on `cell_ibp`. The series device Mcas sits between Mbp's drain `bd` and `cell_ibp`, and its gate `cg` comes from the diode Mcd, which hangs from `sa` and carries the bleed current. Mcd and Mcas have the same size and carry 1 uA each, so their V_SG are equal and `bd` sits at the level of `sa` (within 2.6 mV at every corner). Mbp then runs at vdd - sa, like Mib, and the mirror is exact at `sb` = `sa`. What remains is Mib's output conductance over the ±30 mV that `sb` moves around `sa`.
+Mbp and Mib are identical, with their gates on `cell_ibp`. The series device Mcas sits between Mbp's drain `bd` and `cell_ibp`, and its gate `cg` comes from the diode Mcd, which hangs from `sa` and carries the bleed current. Mcd and Mcas have the same size and carry 1 uA each, so their V_SG are equal and `bd` sits at the level of `sa` (within 2.6 mV at every corner). Mbp then runs at vdd - sa, like Mib, and the mirror is exact at `sb` = `sa`. What remains is Mib's output conductance over the 30 mV that `sb` moves to either side of `sa`.
 
 The output conductance decides the length. With the first cut's 200/2 devices the I_B error reached -0.30 % at `sb` = `sa` + 50 mV (ff_hot), and L = 4 um brings it to -0.21 %. Longer devices, which fall into other bins of the kit's model, are worse again: L = 5, 8 and 12 um at W/L 50 gave -0.33, -0.53 and -0.53 % at the same point. These were runs of the DC bench's circuit with only Mbp and Mib changed (schematic, ff_hot). Mcd and Mcas each sit in their own n-well tied to their source (`sa` and `bd`).
 
