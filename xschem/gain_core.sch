@@ -105,13 +105,14 @@ into P1, W/L 400 keeps it in
 saturation at 0.28 V of V_SD} 1560 -700 0 0 0.2 0.2 {}
 
 T {correction quad pair QA} 1860 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=Msmall_p[7:0] W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=Msmall_p[7:0] W=18.62 L=2.83 nf=1}
 C {lab_pin.sym} 1880 -640 0 0 {name=l49 lab=in_p}
 C {lab_pin.sym} 1920 -670 0 1 {name=l50 lab=p_p}
 C {lab_pin.sym} 1920 -640 0 1 {name=l51 lab=p_p}
 C {lab_pin.sym} 1920 -610 0 1 {name=l52 lab=small_p}
-T {small device: 8 input units,
-k = 1, density of the input pair} 1860 -580 0 0 0.2 0.2 {}
+T {small device: 8 units 5 % wider than
+the input unit, k = 0.95, set by the
+peak error at code 63 at all corners} 1860 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -640 0 0 {name=Mlarge_p[7:0] W=35.38 L=1.415 nf=1}
 C {lab_pin.sym} 2120 -640 0 0 {name=l53 lab=h_p}
 C {lab_pin.sym} 2160 -670 0 1 {name=l54 lab=p_p}
@@ -231,7 +232,7 @@ C {lab_pin.sym} 1620 240 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1620 270 0 1 {name=l148 lab=p_n}
 
 T {correction quad pair QB} 1860 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 360 0 0 {name=Msmall_n[7:0] W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 360 0 0 {name=Msmall_n[7:0] W=18.62 L=2.83 nf=1}
 C {lab_pin.sym} 1880 360 0 0 {name=l149 lab=in_n}
 C {lab_pin.sym} 1920 330 0 1 {name=l150 lab=p_n}
 C {lab_pin.sym} 1920 360 0 1 {name=l151 lab=p_n}
