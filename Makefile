@@ -5,13 +5,8 @@ PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/torus_vga.toml
 
-<<<<<<< HEAD
 LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
-=======
-LEAVES := bias dac gain_cell sa_regulator ota rfb
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_cell_shorted.spice \
->>>>>>> helper-regulator
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom
