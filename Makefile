@@ -9,7 +9,7 @@ LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
-BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom
+BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
 
 .PHONY: all packages netlist kit test channel signoff clean $(BENCHES:%=bench-%)
 

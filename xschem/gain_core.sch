@@ -118,8 +118,8 @@ C {lab_pin.sym} 2120 -640 0 0 {name=l53 lab=h_p}
 C {lab_pin.sym} 2160 -670 0 1 {name=l54 lab=p_p}
 C {lab_pin.sym} 2160 -640 0 1 {name=l55 lab=p_p}
 C {lab_pin.sym} 2160 -610 0 1 {name=l56 lab=h_p}
-T {large device: W/L 200, c = 1/4,
-400 um2 like the small device} 2100 -580 0 0 0.2 0.2 {}
+T {large device: W/L 200, a quarter
+of the input density (c k = 1/4)} 2100 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -460 0 0 {name=Mqmirror_p W=24 L=8 nf=1}
 C {lab_pin.sym} 1880 -460 0 0 {name=l57 lab=small_p}
 C {lab_pin.sym} 1920 -490 0 1 {name=l58 lab=small_p}

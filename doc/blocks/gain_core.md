@@ -1,0 +1,83 @@
+# Gain core
+
+The gain core is the translinear part of the channel and the block that gets drawn. The input devices are pfet_01v8 diodes from the regulated node S_A (`sa`) into the input nodes G1 (`in_p`) and G2 (`in_n`), where the DAC sinks I_A/2 per side and the receiver its signal. The output pair shares the source S_B (`sb`), which the S_A regulator leaf feeds with I_B = 1 uA, and sends I_B/2 (1 +- x_o) into the OTA. Between each input node G and output gate H (`h_p`, `h_n`) sits one pair of the correction quad. The gain is the ratio of the input side's dV_SG/d ln I to the output pair's, so every loop device is kept where the kit's pfet_01v8 has a nearly constant slope, 10 to 100 nA per square at x_i = 0.
+
+Every loop device is built from one unit, W/L = 17.69/2.83 um (50 um2, W/L 6.25), except the quad's devices, which have their own shapes. Each PMOS group sits in an n-well tied to its common source: the input units and replicas on `sa`, the output units on `sb`, each quad pair on its own `p_p` or `p_n`, and the tails on vdd.
+
+## Ports
+
+| Port | Direction | Carries |
+|---|---|---|
+| vdd, vss | supply | |
+| in_p, in_n | inout | G1, G2: input diodes, DAC halves and receiver |
+| i_p, i_n | out | output drains, I_B/2 (1 +- x_o) into the OTA inputs |
+| sa | in | S_A, about vdd - 0.28 V, sources and well of the input units |
+| sb | in | S_B, sources and well of the output units, fed with I_B |
+| rng | in | high at codes 8 to 63 (d3, d4 or d5), joins the 7/8 input segment |
+| qen | in | high at codes 32 to 63 (d5), enables the quad |
+| qen_b | in | complement of qen |
+
+## Code ranges
+
+| Codes | Input units per side | Input density at x_i = 0 (nA per square) | Quad | Output units per side | Output density (nA per square) |
+|---|---|---|---|---|---|
+| 1 to 7 | 1 | 12.8 to 90 | bypassed | 8 | 10 |
+| 8 to 31 | 8 | 12.8 to 50 | bypassed | 8 | 10 |
+| 32 to 63 | 8 | 51 to 101 | active | 5 | 16 |
+
+The 7/8 segment (Msegment, seven units) is switched at its gate. Its drain stays on G, and its gate joins G through the NMOS Mgate when `rng` is high, or is parked at S_A by the PMOS Mpark, which turns the units off. A gate carries no current, so the switch is outside the loop and costs nothing at DC. We chose this over the plan's drain switch because the parked gate is also off the node: at code 1 the seven idle gates would add 1.1 pF to each input node (see the bandwidth table below).
+
+With the quad bypassed, H is tied to G by Mbypass and the quad's well by Mwell, so the quad's gates see no voltage and add nothing to G. The tails are held off by Mtailoff, and the replica's gate is parked at S_A by Mrpark.
+
+The output pair follows the quad enable (finding R16). Where the slope is linear in ln J, the active quad makes the input side read the slope at c J1, about 25 nA per square at code 63, while the bypassed input side reads it at 12.8 nA per square. Three of the eight output units (Moutseg) therefore reach the output through Moutswitch only while `qen` is low. The densities were then moved down a step (10 and 16 nA per square in place of 12.8 and 25), because that centred the code-63 gain at ff_hot, where the slope is steepest.
+
+## Correction quad
+
+For branch 1 the replica unit Mreplica (gate on G1 through Mrgate) carries I1/8 at codes 32 and up. The NMOS mirror Mrmirror/Mrcopy turns it into the PMOS diode Mtaildiode, and the tail Mtail (16 units of that diode) feeds 2 I1 into P1 (`p_p`). The small device Msmall (gate G1) and the large device Mlarge (gate and drain H1) share that tail, and the NMOS mirror Mqmirror/Mqcopy makes Mlarge carry the current of Msmall. The input side then reads V_SG(input) - V_SG(small) + V_SG(large), all at I1.
+
+Mlarge was fixed first at W/L 200, a quarter of the input pair's density (c k = 1/4), and k, the density of Msmall over the input pair, was swept at code 63 on `gain_core_dc.sp` with Msmall's width changed in the netlist (schematic, ideal neighbours):
+
+| k | Msmall unit W (um) | Peak error tt (% FS) | ss_cold | ff_hot | Gain code 63 tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|
+| 0.8 | 22.11 | 0.10 | 0.26 | 0.47 | 1.004 / 1.009 / 1.008 |
+| 0.9 | 19.66 | 0.10 | 0.07 | 0.23 | 0.998 / 1.003 / 1.002 |
+| 0.95 | 18.62 | 0.20 | 0.10 | 0.12 | 0.995 / 1.000 / 0.999 |
+| 1.0 | 17.69 | 0.31 | 0.19 | 0.14 | 0.992 / 0.997 / 0.995 |
+| 1.1 | 16.08 | 0.54 | 0.41 | 0.40 | 0.986 / 0.990 / 0.989 |
+
+We took k = 0.95 (Msmall at W/L 52.6, so c = 0.26), which has the lowest worst corner. With the quad shorted (H tied to G, quad removed, the netlist of the quad bench) the same bench gives 1.37, 0.30 and 3.63 %, so the quad improves the peak error 6.8, 3.1 and 31 times.
+
+The two ways of following the output density (R16) were compared on the same bench. The second, Mlarge at W/L 400 (c k = 1/8) with all eight output units on at every code, gave at best 0.23, 0.30 and 0.09 % (k = 0.8) and 0.47, 0.17 and 0.50 % at k = 0.95, and its gain at code 32 fell to 0.93 at ff_hot. The switched output segment is kept.
+
+## Sizes
+
+| Devices | W/L (um) | Why |
+|---|---|---|
+| Mdiode, Msegment[6:0], Mreplica, Moutput[4:0], Moutseg[2:0] | 17.69/2.83 | one unit everywhere in the flat band, 50 um2 for offset |
+| Msmall[7:0] | 18.62/2.83 | k = 0.95 |
+| Mlarge[7:0] | 35.38/1.415 | W/L 200 in all (c k = 1/4), 400 um2 like Msmall |
+| Mqmirror, Mqcopy | 24/8 NMOS | 1:1. Its error moves the offset, and 0.15 V of overdrive at 9 uA leaves room at H = 0.28 V (ss_cold) |
+| Mrmirror, Mrcopy | 4/4 NMOS | 1:1 replica turn-around |
+| Mtaildiode, Mtail[15:0] | 25/1 | 1:16, tail 2 I1, saturated at 0.28 V of V_SD |
+| Moutswitch | 8/0.15 NMOS | at W = 2 its drop at ss_cold left the segment's V_SD 0.4 % short of the pair's |
+| Mgate, Mpark, Mrgate, Mrpark, Mbypass, Mwell, Mtailoff | 1/0.15 | switches that carry no DC current |
+
+## Measured figures
+
+Schematic with junction areas and no wire loads, with ideal neighbours: S_A held at vdd - 0.28 V, an ideal 1 uA into `sb`, ideal DAC halves and the receiver's 1 GOhm (and 1 pF in the AC bench), `i_p` and `i_n` held at 0.85 V. x_o is (I(i_p) - I(i_n))/1 uA.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Gain over I_B/I_A, code 1 | 0.996 | 0.991 | 1.004 | gain_core_dc |
+| code 7 | 1.024 | 0.996 | 1.087 | gain_core_dc |
+| code 8 | 1.003 | 0.996 | 1.014 | gain_core_dc |
+| code 31 | 1.007 | 0.978 | 1.064 | gain_core_dc |
+| code 32 | 0.981 | 1.004 | 0.959 | gain_core_dc |
+| code 63 | 0.995 | 1.000 | 0.999 | gain_core_dc |
+| Peak error, code 63 (% FS) | 0.20 | 0.10 | 0.12 | gain_core_dc |
+| -3 dB bandwidth, code 1 (kHz) | 86 | 92 | 84 | gain_core_ac |
+| Input-node capacitance, code 1, with 1 pF of receiver (pF) | 2.60 | 2.69 | 2.54 | gain_core_ac |
+| the same with the 7/8 segment switched at its drain (pF) | 3.70 | 3.87 | 3.58 | gain_core_ac on an edited netlist |
+| -3 dB bandwidth with the drain switch (kHz) | 59 | 62 | 57 | gain_core_ac on an edited netlist |
+
+The steps at codes 7, 31 and 32 are the range edges, where the 1/8 segment reaches 90 nA per square (code 7), the bypassed input side 50 nA per square (code 31), and the quad starts at its lowest current (code 32). They have no row, but a gain-control loop around the channel will see them as steps of up to 9 % at ff_hot. At code 63, ss_cold and x_i = 0.8, `in_p` falls to 0.20 V (operating point of the same bench), which the DAC sinks must hold.
