@@ -8,7 +8,7 @@ The first gain cell gives a small-signal gain of 0.688, 0.878 and 0.990 times I_
 
 Cause: the plan sized the output pair like the input pair and assumed one slope factor for both. For a diode-connected pfet_01v8 with its body on its source, dV_SG/d ln I is 33 mV at 10 pA per square, 45 mV at 1 nA, 56 mV at 10 nA and about 57 mV up to 100 nA per square. At code 1 the input devices carry 40 nA each and the output devices 500 nA, so the two pairs sit on different parts of that curve, and the gain is the ratio of the two slopes. At code 63 the densities are close and the gain holds. A search of input W/L, output W/L and k from 1 to 10 on a numerical model of the kit's diode curve found no sizing with less than about 10 % spread over the three codes.
 
-Fix: open. The gain rows stay in `signoff/pending`. The fix we expect to work keeps the input devices at one current density at every code, with the input pair split into binary-weighted segments switched by the code bits in their drains (outside the gate-source loop), so the output pair can be sized to the same density. That is a change of architecture and gets its own review.
+Fix: revision 3 of the gain cell (`gain_core`, `doc/blocks/gain_core.md`). The input devices are split into a 1/8 segment that is always on and a 7/8 segment that joins at codes 8 and up, so the input side stays between 12.8 and 101 nA per square at every code. The quad is bypassed below code 32, and the output pair follows the quad enable. On the gain core's block bench the gain is 0.991 to 1.004 at code 1, 0.996 to 1.014 at code 8 and 0.995 to 1.000 at code 63 (`gain_core_dc.sp`, schematic, ideal neighbours, three corners). This was the second recorded attempt on these rows.
 
 ## Quad's EKV sizing makes the error worse
 
@@ -40,7 +40,7 @@ The whole channel's peak error at code 63 is 0.67 % at tt, 1.59 % at ss_cold and
 
 Cause: at ss_cold the error is nearly a straight line through zero (-0.54 % at x_i = 0.2, -1.02 % at 0.4, -1.59 % at 0.8), a gain deficit at code 63 and not a curvature. The gain at code 63 is 0.974, 0.988 and 1.011 at ss_cold, tt and ff_hot (bench `gain`). Operating points at x_i = 0 (offset bench with mismatch off) give I_B at 0.972, 0.977 and 0.980 of 1 uA and I_A at 0.990, 0.993 and 0.995 of 63 x 160 nA. Both carry the reference's 0.8 % loss in the bench's 100 MOhm source, and I_B loses about 1.5 % more because the I_B tail runs at 0.31 to 0.33 V of V_SD against 0.9 V on its diode. The rest, a spread of about 3.7 % from ss_cold to ff_hot, comes from the ratio of the input and output pairs' slopes, which run at densities ten times apart at code 63, the same cause as the gain rows at codes 1 and 8. Centering I_B cannot bring the spread inside the limit, since +-1.85 % of gain alone is 1.48 % of full scale at x_i = 0.8. Lowering k trades tt against ss_cold (k = 0.7 gives 0.86 %, 1.38 % and 0.33 %) and was not taken.
 
-Fix: open, with the gain rows. The row stays in `signoff/pending`.
+Fix: revision 3 keeps the input side and the output pair near the same part of the slope curve at code 63, and the I_B tail now runs at its reference device's V_SD (`doc/blocks/sa_regulator.md`). The gain core's block bench gives 0.20, 0.10 and 0.12 % at tt, ss_cold and ff_hot with k retuned to 0.95 (`gain_core_dc.sp`, schematic). This was the second recorded attempt on this row.
 
 ## Start-up at code 1 takes 116 to 199 us
 
@@ -73,3 +73,51 @@ The first stability bench broke the OTA's loops with a series voltage source at 
 Cause: a voltage injection is only exact where the impedance on the load side is far above the one on the driving side. At the OTA's outputs the 2 pF load is only a few times the output impedance near crossover, so the reading was optimistic by up to 18 degrees against the OTA's own double-injection bench.
 
 Fix: the stability bench uses Middlebrook's double injection (voltage and current) at the OTA inputs, at its common-mode sense inputs and at the regulator's sense pin. It reads 86, 91 and 73 degrees differential and 81 to 82 degrees common mode.
+
+## Drain-switched input segment loads the input node at code 1
+
+With the 7/8 input segment switched in its drain, as planned, its seven idle gates stay on G. The input node then carries 3.70 pF at code 1 (3.87 pF at ss_cold) with the receiver's 1 pF, and the gain core alone reaches only 57 to 62 kHz (`gain_core_ac.sp` on the netlist edited to the drain switch, schematic, three corners). The whole channel adds the OTA's pole and the layout's wiring to that.
+
+Cause: a segment whose drain is open still has its gate on G, and the gate of a unit at the input's V_SG carries about 0.15 pF.
+
+Fix: the segment is switched at its gate. Its drain stays on G, and its gate is parked at S_A while rng is low, so the unit is off and its gate is off the node. The node carries 2.54 to 2.69 pF and the core reaches 84 to 92 kHz.
+
+## Output segment switch too narrow at ss_cold
+
+The output segment's NMOS switch carries up to 0.2 uA into the OTA's virtual ground at 0.85 V, with only 0.77 V of gate drive at ss_cold. At W = 0.5 um the gain at codes 1 and 8 was 0.936 and 0.939 at ss_cold, and at W = 2 um 0.989 and 0.993 (`gain_core_dc.sp` on the netlist with the switch width edited, schematic).
+
+Cause: the switch's drop lowers the V_SD of the three switched output units below that of the five others, and the kit's pfet_01v8 at 10 nA per square still has enough output conductance at low V_SD to move the split.
+
+Fix: W = 8 um, which gives 0.991 and 0.996.
+
+## Output density too high at code 63 for ff_hot
+
+With four of the eight output units on at codes 32 and up (20 nA per square), the peak error at code 63 was 0.55 % at ff_hot against 0.12 % with five (16 nA per square), with the gain at code 63 at 0.989 (`gain_core_dc.sp` with one output unit moved to the switched segment in the netlist, schematic).
+
+Cause: at ff_hot the slope rises with ln J across the band, so the output pair's density sets the code-63 gain, and the active quad puts the input side lower in the band than c J1 because the slope bends above 100 nA per square.
+
+Fix: five units stay on (16 nA per square).
+
+## S_A regulator margin with the first cut's compensation
+
+With the first cut's 0.8 pF Miller capacitor and 0.25 uA amplifier tail, and the 3 pF of the revision-3 input wells on `sa`, the regulator's margin at code 1 was 54.5 degrees at tt and 50.2 degrees at ff_hot, with the crossover at 440 to 570 kHz (block circuit of `sa_regulator_loop.sp` with those sizes, schematic).
+
+Cause: at code 1 the pass device carries only about 1.2 uA, so its second pole sits near 1.4 MHz, close to the crossover.
+
+Fix: Cc = 1.8 pF and a tail of about 0.15 uA, which move the crossover near 150 kHz and give 69 to 86 degrees (`sa_regulator_loop.sp`, three corners).
+
+## I_B tail at L = 2 um
+
+With the first cut's 200/2 um I_B devices, the error of I_B against the current on `cell_ibp` was -0.30 % at sb = sa + 50 mV at ff_hot, outside the 0.25 % that the ratio I_B/I_A allows this block.
+
+Cause: output conductance of the short tail. Longer devices fall into other bins of the kit's model and were worse: L = 5, 8 and 12 um (W/L 50) gave -0.33, -0.53 and -0.53 %.
+
+Fix: L = 4 um (200/4), which gives -0.21 % (`sa_regulator_dc.sp`, ff_hot).
+
+## Narrow regulator sinks at ss_cold
+
+The first cut's 1 um and 0.5 um wide NMOS sinks under a 2 um diode carried 17 % and 28 % less than nominal at ss_cold, and the amplifier tail had 9 mV of saturation margin.
+
+Cause: the kit's threshold depends on the device's width, so narrow copies of a wider diode do not mirror in their width ratio (the same trap as the DAC's bit 0).
+
+Fix: every NMOS source of the regulator is a copy of one 4/4 um unit. The tail's margin is now 137 mV at ss_cold (`sa_regulator_dc.sp`).
