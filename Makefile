@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/torus_vga.toml
+PYTHON_EXE ?= python3
 
 LEAVES := bias dac gain_cell gain_core ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_cell_shorted.spice \
@@ -11,9 +12,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_cell_shorted.sp
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom
 
-.PHONY: all packages netlist kit test channel signoff clean $(BENCHES:%=bench-%)
+.PHONY: all packages netlist kit layout layout-plot test channel signoff clean $(BENCHES:%=bench-%)
 
-all: netlist kit
+all: netlist kit layout
 
 netlist: $(NETLISTS)
 
@@ -51,6 +52,20 @@ build/kit/ss_cold.spice build/kit/ff_hot.spice:
 	  echo ".include $(KIT_CONTINUOUS)/parameters_cap_$$2.spice"; \
 	  for part in global fet diodes resistors capacitors; do echo ".include $(KIT_CONTINUOUS)/models_$$part.spice"; done; \
 	  echo ".temp $$3"; echo ".param vsup=$$4"; } >$@
+
+# drawn gain core; Magic writes the device cells and the GDS into its working folder
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/gain_core.gds
+
+build/layout/gain_core.gds: layout/gain_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/gain_core.tcl \
+	  </dev/null >gain_core.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/gain_core.log"; exit 1; }
+
+layout-plot: build/layout/gain_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/gain_core_layout.png
 
 packages:
 	bash scripts/install-packages.sh
