@@ -13,6 +13,8 @@ set triode {
     xdut.xbias.xm25:*   "DAC fast-charge detector, holds dac_start at ground once dac_bias is up"
     xdut.xdac.*:d?      "bit inverters, logic"
     xdut.xdac.*:db?     "bit inverters, logic"
+    xdut.xdac.*:rng_b   "range decode, logic"
+    xdut.xdac.*:qen_b   "quad-enable decode, logic"
     xdut.xcore.*:qen_b  "gain core switches, which conduct in triode"
     xdut.xcore.*:qen    "gain core switches, which conduct in triode"
     xdut.xcore.*:rng    "gain core switches, which conduct in triode"
