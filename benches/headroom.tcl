@@ -158,7 +158,7 @@ foreach code $codes {
         foreach device $devices {
             lassign $device path model gate
             set instance "@m.$path.m$model"
-            puts $deck "let margin = $instance\[vds\] - $instance\[vdsat\]"
+            puts $deck "let margin = abs($instance\[vds\]) - $instance\[vdsat\]"
             puts $deck "let current = abs($instance\[id\])"
             puts $deck "echo \"margin $code $input $path \$&margin \$&current\""
         }
@@ -167,6 +167,9 @@ foreach code $codes {
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
+
+# An extracted device may have drain and source swapped, which ngspice runs in
+# reverse mode with a negative V_DS, so the deck takes the magnitude.
 
 # run and read, one thread and the same compatibility mode as the decks
 cd $env(SIGNOFF_DIR)

@@ -28,9 +28,6 @@ cw_ota_ibn ota_ibn 0 20f
 cw_rng rng 0 20f
 cw_qen qen 0 20f
 cw_qen_b qen_b 0 20f
-cw_in_p in_p 0 30f
-cw_in_n in_n 0 30f
-cw_sa sa 0 20f
 .nodeset v(i_p)=0.85 v(i_n)=0.85 v(xota.x1p)=0.7 v(xota.x1n)=0.7 v(xota.zp)=0.7 v(xota.zn)=0.7
 + v(xota.vg1)=0.7 v(xota.cmsense)=0.85
 

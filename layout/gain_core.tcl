@@ -3,8 +3,9 @@
 # Device sizes (um)
 set unit_w 17.69
 set unit_l 2.83
-set large_w 35.38
-set large_l 1.415
+set small_w 18.62
+set large_w 35.5
+set large_l 1.42
 set tail_w 25
 set tail_l 1
 set tail_fingers 16
@@ -244,6 +245,7 @@ proc column_tap {x y1 y2} {
 
 set top gain_core
 device unit sky130_fd_pr__pfet_01v8 $unit_w $unit_l 1
+device small sky130_fd_pr__pfet_01v8 $small_w $unit_l 1
 device large sky130_fd_pr__pfet_01v8 $large_w $large_l 1
 device tail sky130_fd_pr__pfet_01v8 $tail_w $tail_l $tail_fingers
 device tail_diode sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1
@@ -427,10 +429,10 @@ well n sa $input_edge(p) $input_edge(n) input
 set quad_low_sd {{p_p p_n} {small_p small_n} {h_p h_n}}
 set quad_high_sd {{p_p p_n} {small_p small_n}}
 set quad_gate {{in_p in_n}}
-set y0 [next_base input $unit_w $quad_low_sd]
-block quad_low $y0 $unit_w $quad_low_sd $quad_gate
-set y_high [expr {$y0 + $unit_w + $quad_gap}]
-block quad_high $y_high $unit_w $quad_high_sd $quad_gate
+set y0 [next_base input $small_w $quad_low_sd]
+block quad_low $y0 $small_w $quad_low_sd $quad_gate
+set y_high [expr {$y0 + $small_w + $quad_gap}]
+block quad_high $y_high $small_w $quad_high_sd $quad_gate
 set quad_order {small small tap large large large large large large large large tap small small}
 foreach side {p n} sign {-1 1} {
     set widths {}
@@ -438,7 +440,7 @@ foreach side {p n} sign {-1 1} {
     set previous ""
     foreach name $quad_order {
         switch $name {
-            small {lappend widths [width_of unit]}
+            small {lappend widths [width_of small]}
             large {lappend widths [width_of large]}
             tap {lappend widths $tap_width}
         }
@@ -455,8 +457,8 @@ foreach side {p n} sign {-1 1} {
     foreach name $quad_order w $widths gap $gaps {
         switch $name {
             small {
-                wire [place unit $x $y0] quad_low [list small_$side p_$side] in_$side {1}
-                wire [place unit $x $y_high] quad_high [list small_$side p_$side] in_$side
+                wire [place small $x $y0] quad_low [list small_$side p_$side] in_$side {1}
+                wire [place small $x $y_high] quad_high [list small_$side p_$side] in_$side
             }
             large {
                 wire [place large $x $y0] quad_low [list h_$side p_$side] diode {1}

@@ -30,9 +30,4 @@ cw_rng rng vss 20f
 cw_qen qen vss 20f
 cw_qen_b qen_b vss 20f
 
-* estimated wiring of the gain core while it runs as a schematic
-cw_in_p in_p vss 30f
-cw_in_n in_n vss 30f
-cw_sa sa vss 20f
-
 .ends torus_vga

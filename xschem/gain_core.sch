@@ -113,7 +113,7 @@ C {lab_pin.sym} 1920 -610 0 1 {name=l52 lab=small_p}
 T {small device: 8 units 5 % wider than
 the input unit, k = 0.95, set by the
 peak error at code 63 at all corners} 1860 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -640 0 0 {name=Mlarge_p[7:0] W=35.38 L=1.415 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -640 0 0 {name=Mlarge_p[7:0] W=35.5 L=1.42 nf=1}
 C {lab_pin.sym} 2120 -640 0 0 {name=l53 lab=h_p}
 C {lab_pin.sym} 2160 -670 0 1 {name=l54 lab=p_p}
 C {lab_pin.sym} 2160 -640 0 1 {name=l55 lab=p_p}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1880 360 0 0 {name=l149 lab=in_n}
 C {lab_pin.sym} 1920 330 0 1 {name=l150 lab=p_n}
 C {lab_pin.sym} 1920 360 0 1 {name=l151 lab=p_n}
 C {lab_pin.sym} 1920 390 0 1 {name=l152 lab=small_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 360 0 0 {name=Mlarge_n[7:0] W=35.38 L=1.415 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 360 0 0 {name=Mlarge_n[7:0] W=35.5 L=1.42 nf=1}
 C {lab_pin.sym} 2120 360 0 0 {name=l153 lab=h_n}
 C {lab_pin.sym} 2160 330 0 1 {name=l154 lab=p_n}
 C {lab_pin.sym} 2160 360 0 1 {name=l155 lab=p_n}

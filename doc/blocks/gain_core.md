@@ -55,7 +55,7 @@ The two ways of following the output density (R16) were compared on the same ben
 |---|---|---|
 | Mdiode, Msegment[6:0], Mreplica, Moutput[4:0], Moutseg[2:0] | 17.69/2.83 | one unit everywhere in the flat band, 50 um2 for offset |
 | Msmall[7:0] | 18.62/2.83 | k = 0.95 |
-| Mlarge[7:0] | 35.38/1.415 | W/L 200 in all (c k = 1/4), 400 um2 like Msmall |
+| Mlarge[7:0] | 35.5/1.42 | W/L 200 in all (c k = 1/4), 400 um2 like Msmall |
 | Mqmirror, Mqcopy | 24/8 NMOS | 1:1. Its error moves the offset, and 0.15 V of overdrive at 9 uA leaves room at H = 0.28 V (ss_cold) |
 | Mrmirror, Mrcopy | 4/4 NMOS | 1:1 replica turn-around |
 | Mtaildiode, Mtail[15:0] | 25/1 | 1:16, tail 2 I1, saturated at 0.28 V of V_SD |
