@@ -146,20 +146,44 @@ puts $deck ".include [file join $root spice torus_vga.spice]"
 foreach part {fixture code channel} {
     puts $deck ".include [file join $root benches $part.spice]"
 }
+# x_i is held at each input for 100 us and ramped between them in 100 us, because
+# an operating point away from x_i = 0 often needs source stepping, which can
+# drive res_xhigh_po into overflow. The margins are read at the end of each hold.
+set points {}
+set time 0
+foreach input $inputs {
+    if {$time > 0} {
+        incr time 100
+    }
+    lappend points ${time}u $input
+    incr time 100
+    lappend points ${time}u $input
+}
+set finish $time
 puts $deck "vsupply vdd_src 0 {vdd}"
-puts $deck "vxi xi_ctl 0 0"
+puts $deck "vxi xi_ctl 0 pwl([join $points " "])"
 puts $deck ".control"
+set saves {}
+foreach device $devices {
+    set instance "@m.[lindex $device 0].m[lindex $device 1]"
+    lappend saves "$instance\[vds\]" "$instance\[vdsat\]" "$instance\[id\]"
+}
 foreach code $codes {
     puts $deck "alterparam code = $code"
     puts $deck "reset"
+    foreach {drain saturation current} $saves {
+        puts $deck "save $drain $saturation $current"
+    }
+    puts $deck "tran 1u ${finish}u 0 1u"
+    puts $deck "linearize"
+    set index 0
     foreach input $inputs {
-        puts $deck "alter vxi dc = $input"
-        puts $deck "op"
+        incr index [expr {$index == 0 ? 99 : 200}]
         foreach device $devices {
             lassign $device path model gate
             set instance "@m.$path.m$model"
-            puts $deck "let margin = abs($instance\[vds\]) - $instance\[vdsat\]"
-            puts $deck "let current = abs($instance\[id\])"
+            puts $deck "let margin = abs($instance\[vds\]\[$index\]) - $instance\[vdsat\]\[$index\]"
+            puts $deck "let current = abs($instance\[id\]\[$index\])"
             puts $deck "echo \"margin $code $input $path \$&margin \$&current\""
         }
     }
