@@ -5,8 +5,12 @@ The plan of torus-vga was reviewed against the specification before design work
 started, by reviewers who had no part in the plan and worked concrete cases
 through it. The first plan stacked three PMOS levels in the translinear loop and
 level-shifted the output pair with NMOS followers. The plan was then fixed into
-the one-level gain cell with the zero-shift quad that is built here. A second
-review of the fixed plan added cases S1 and S2.
+the one-level gain cell with the zero-shift quad. A second review of the fixed
+plan added cases S1 and S2. The first transistor cut was then reviewed against
+the locked limits (R13 to R19), which led to revision 3 of the gain cell that is
+built here: switched input segments, a quad bypassed below code 32 and an output
+pair that follows the quad enable. Revision 3 as built was read by one more
+reviewer who had no part in it (R20 on).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -58,15 +62,16 @@ is not built yet, and the item stands in ``signoff/pending``.
      - blocks peak_error_code63
      - c is chosen first, then the quad density factor k is swept on the kit's devices
        at code 63.
-     - linearity bench, and the k sweep of the gain cell's block bench recorded in
-       ``doc/blocks/gain_cell.md``
+     - linearity bench, and the k sweep of the gain core's block bench recorded in
+       ``doc/blocks/gain_core.md``
    * - R6
      - Around vocm = 0.5 V the low output reaches 0.13 V at ss_cold.
      - blocks linearity at ss_cold
      - vocm = 0.85 V, with the output pair's source near VDD so that its drains clear
        0.85 V at every code.
-     - linearity and function benches at ss_cold. The sweep to x_i = +-1 with the
-       second-stage margins printed is open
+     - linearity and function benches at ss_cold, and the swing bench (own row
+       ``swing_margin``), which holds x_i at +-1 at code 63 and prints the second
+       stage's smallest V_DS - V_dsat at every corner
    * - R7
      - Beyond x_i = +-1 one branch current reverses, its input node collapses and takes
        about 0.3 ms to recover at code 1.
@@ -97,7 +102,7 @@ is not built yet, and the item stands in ``signoff/pending``.
      - degrades margin
      - Long channels in the loop, counted in the linearity budget.
      - linearity bench. gds/gm of the loop devices is given in
-       ``doc/blocks/gain_cell.md``
+       ``doc/blocks/gain_core.md``
    * - R12
      - A running gain-code clock in a 10 ms transient multiplies the time steps.
      - CI time
@@ -119,3 +124,60 @@ is not built yet, and the item stands in ``signoff/pending``.
      - stability bench: own rows ``sa_phase_margin_code1``, ``_code8`` and ``_code63``
        at every corner. The step bench's fall from code 63 to code 1 is the code-1 load
        step, with the S_A move and the settling printed
+   * - R13
+     - The kit's pfet_01v8 has no constant weak-inversion slope (47 mV per e-fold at
+       1 nA per square, 57 mV at 10 to 100 nA, tt), so one input pair spanning 1.6 to
+       100 nA per square gave gains of 0.69, 0.88 and 0.99 at codes 1, 8 and 63.
+     - blocks gain_code1, gain_code8
+     - A 1/8 input segment always on and a 7/8 segment from code 8, and the quad
+       bypassed below code 32, so every loop device sits at 10 to 101 nA per square.
+       The 7/8 segment is switched at its gate rather than its drain (see
+       ``doc/blocks/gain_core.md``).
+     - gain bench at codes 1, 8 and 63 (and 7, 31, 32 printed) at every corner;
+       headroom bench at codes 1, 7, 8, 31, 32 and 63
+   * - R14
+     - The I_B tail ran at 0.3 V of V_SD against 0.9 V on its diode and lost 1.5 % of
+       I_B against I_A, 1.2 % of full scale at ss_cold.
+     - blocks peak_error_code63 at ss_cold
+     - The I_B reference device's drain is held at S_A's level by a PMOS in series
+       whose gate sits one V_SG below S_A, so it runs at the tail's V_SD.
+     - gain bench: own row ``current_ratio`` (I_B over I_A within 0.5 % of nominal at
+       codes 1, 8 and 63, every corner); linearity bench at ss_cold
+   * - R15
+     - Start-up at code 1 took 116 to 199 us: the receiver lifted in_n before the DAC
+       sank, and the quad tail's gate then slewed on 5 nA.
+     - blocks startup
+     - The quad is off below code 32, and the input nodes get a timed pull-down.
+     - startup bench at codes 1, 32 and 63, rows ``startup`` and ``startup_level``
+   * - R16
+     - No fixed output density serves codes 1, 8 and 63 at ff_hot, where the slope
+       rises with ln J.
+     - blocks gain_code1 or peak_error_code63 at ff_hot
+     - Three of eight output units reach the output through a switch while qen = 0
+       (10 nA per square below code 32, 16 above). The other scheme, c k = 1/8 with
+       one density, was simulated and gave 0.5 % against 0.12 % at ff_hot at the same k.
+     - gain and linearity benches at ff_hot; the comparison is recorded in
+       ``doc/blocks/gain_core.md``
+   * - R17
+     - With the quad bypassed, H's capacitance joins the overcharged input node at
+       power-up, and 40 nA takes 180 to 225 us to clear it.
+     - blocks startup at code 1
+     - A timed pull-down of about 1 uA on in_p and in_n while the bias block starts,
+       fully off afterwards.
+     - startup bench prints V(in_n) and V(h_n) at code 1 at every corner; the gain
+       bench at code 1 at ff_hot shows no leakage
+   * - R18
+     - With the quad bypassed G and H are one node on 0.75 MOhm at ff_hot, so the code-1
+       bandwidth needs C_G + C_H of at most 4.0 pF per side.
+     - blocks bandwidth_code1
+     - The parked 7/8 segment and the quad's gates are kept off the node: the quad's
+       well follows G while bypassed, never a rail.
+     - bandwidth bench on the extracted core: own row ``node_capacitance`` (at most
+       4.0 pF with the receiver's 1 pF, every corner)
+   * - R19
+     - The DAC switch at code 63 had 4.5 mV of saturation margin at ss_cold, where in_p
+       falls to 0.20 V at x_i = 0.8.
+     - degrades peak_error_code63 at ss_cold
+     - The headroom row gates at every corner, and the DAC's sinks and switches are
+       sized for a 0.20 V pin.
+     - headroom bench at every corner (own row ``headroom``)

@@ -4,7 +4,7 @@ Each entry gives what failed, the cause and the fix, or why it is still open.
 
 ## Gain at codes 1 and 8 is 31 % and 12 % low
 
-The first gain cell gives a small-signal gain of 0.688, 0.878 and 0.990 times I_B/I_A at codes 1, 8 and 63 (tt, schematic, the cell's own bench `benches/block/gain_cell_dc.sp` with ideal neighbours), against 1 +- 4 %.
+The first gain cell gives a small-signal gain of 0.688, 0.878 and 0.990 times I_B/I_A at codes 1, 8 and 63 (tt, schematic, the first cut's own block bench with ideal neighbours, removed with that cell), against 1 +- 4 %.
 
 Cause: the plan sized the output pair like the input pair and assumed one slope factor for both. For a diode-connected pfet_01v8 with its body on its source, dV_SG/d ln I is 33 mV at 10 pA per square, 45 mV at 1 nA, 56 mV at 10 nA and about 57 mV up to 100 nA per square. At code 1 the input devices carry 40 nA each and the output devices 500 nA, so the two pairs sit on different parts of that curve, and the gain is the ratio of the two slopes. At code 63 the densities are close and the gain holds. A search of input W/L, output W/L and k from 1 to 10 on a numerical model of the kit's diode curve found no sizing with less than about 10 % spread over the three codes.
 
@@ -48,7 +48,7 @@ The startup bench settles in 30 to 36 us at code 63, but at code 1 it took 122 u
 
 Cause: the receiver model already pushes 40 nA into in_n at power-up, and nothing sinks it until the DAC's sink gates (about 80 pF) are charged at about 25 us. in_n rises to 2.08 V, where M2's drain junction to the S_A well holds it, and falls back at the net 40 nA into about 4 pF of gate, reaching 0.75 V near 140 us. While in_n is high the quad tail's gate t2 sits at vdd, so the tail is off and p2 falls to 0 V. After in_n returns, t2 must slew 0.65 V on 425 um2 of gate with 5 nA (I2/8), which takes until about 300 us, and h2 then drains at the current of the quad mirror. The outputs sit reversed from 144 to 224 us.
 
-Fix: open. A fast charge of the DAC's gate line was added to the bias block (M24 to M26), which brings the DAC's sinks up at about 16 us instead of 30 us. It shortens the code-1 settling only to 116 us at tt (136 us at ss_cold, 199 us at ff_hot), because in_n already sits at 1.09 V at power-on and at 2.0 V by the end of the supply ramp, before any sink can work, and the gate capacitance it must discharge is accumulated. Experiments with ideal clamps show that a bound on the input nodes within about 0.3 V of their normal level, tracking S_A, together with a tail of a quarter of the gate area, settles in 75 to 110 us. A shorter tail alone cuts the code-1 bandwidth to 51 kHz, and the clamps tried on kit devices acted too late (near 1.75 V) or held in_n at 1.5 V. The findings are in `doc/blocks/gain_cell.md`.
+Fix: open. A fast charge of the DAC's gate line was added to the bias block (M24 to M26), which brings the DAC's sinks up at about 16 us instead of 30 us. It shortens the code-1 settling only to 116 us at tt (136 us at ss_cold, 199 us at ff_hot), because in_n already sits at 1.09 V at power-on and at 2.0 V by the end of the supply ramp, before any sink can work, and the gate capacitance it must discharge is accumulated. Experiments with ideal clamps show that a bound on the input nodes within about 0.3 V of their normal level, tracking S_A, together with a tail of a quarter of the gate area, settles in 75 to 110 us. A shorter tail alone cuts the code-1 bandwidth to 51 kHz, and the clamps tried on kit devices acted too late (near 1.75 V) or held in_n at 1.5 V.
 
 ## sa_ref cascode out of saturation at ss_cold
 

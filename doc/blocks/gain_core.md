@@ -81,3 +81,12 @@ Schematic with junction areas and no wire loads, with ideal neighbours: S_A held
 | -3 dB bandwidth with the drain switch (kHz) | 59 | 62 | 57 | gain_core_ac on an edited netlist |
 
 The steps at codes 7, 31 and 32 are the range edges, where the 1/8 segment reaches 90 nA per square (code 7), the bypassed input side 50 nA per square (code 31), and the quad starts at its lowest current (code 32). They have no row, but a gain-control loop around the channel will see them as steps of up to 9 % at ff_hot. At code 63, ss_cold and x_i = 0.8, `in_p` falls to 0.20 V (operating point of the same bench), which the DAC sinks must hold.
+
+The loop devices' output conductance is small against their gm, so their V_SD swing with the signal costs little loop voltage (finding R11). At code 63 and x_i = 0 (tt, schematic, the ideal neighbours above):
+
+| Device | gds/gm |
+|---|---|
+| Mdiode, Msegment (input units) | 0.00067 |
+| Msmall | 0.00074 |
+| Mlarge | 0.00148 |
+| Moutput | 0.00100 |
