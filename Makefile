@@ -59,7 +59,7 @@ layout: build/layout/gain_core.gds
 
 build/layout/gain_core.gds: layout/gain_core.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/gain_core.tcl \
 	  </dev/null >gain_core.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/gain_core.log"; exit 1; }
