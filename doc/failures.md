@@ -8,7 +8,7 @@ The first gain cell gives a small-signal gain of 0.688, 0.878 and 0.990 times I_
 
 Cause: the plan sized the output pair like the input pair and assumed one slope factor for both. For a diode-connected pfet_01v8 with its body on its source, dV_SG/d ln I is 33 mV at 10 pA per square, 45 mV at 1 nA, 56 mV at 10 nA and about 57 mV up to 100 nA per square. At code 1 the input devices carry 40 nA each and the output devices 500 nA, so the two pairs sit on different parts of that curve, and the gain is the ratio of the two slopes. At code 63 the densities are close and the gain holds. A search of input W/L, output W/L and k from 1 to 10 on a numerical model of the kit's diode curve found no sizing with less than about 10 % spread over the three codes.
 
-Fix: revision 3 of the gain cell (`gain_core`, `doc/blocks/gain_core.md`). The input devices are split into a 1/8 segment that is always on and a 7/8 segment that joins at codes 8 and up, so the input side stays between 12.8 and 101 nA per square at every code. The quad is bypassed below code 32, and the output pair follows the quad enable. On the gain core's block bench the gain is 0.991 to 1.004 at code 1, 0.996 to 1.014 at code 8 and 0.995 to 1.000 at code 63 (`gain_core_dc.sp`, schematic, ideal neighbours, three corners). This was the second recorded attempt on these rows.
+Fix: revision 3 of the gain cell (`gain_core`, `doc/blocks/gain_core.md`). The input devices are split into a 1/8 segment that is always on and a 7/8 segment that joins at codes 8 and up, so the input side stays between 12.8 and 101 nA per square at every code. The quad is bypassed below code 32, and the output pair follows the quad enable. On the gain core's block bench the gain is 0.991 to 1.004 at code 1, 0.996 to 1.014 at code 8 and 0.995 to 1.000 at code 63 (`benches/core.sp` under `signoff/gain_core.toml`, schematic, ideal neighbours, three corners). This was the second recorded attempt on these rows.
 
 ## Quad's EKV sizing makes the error worse
 
@@ -40,7 +40,7 @@ The whole channel's peak error at code 63 is 0.67 % at tt, 1.59 % at ss_cold and
 
 Cause: at ss_cold the error is nearly a straight line through zero (-0.54 % at x_i = 0.2, -1.02 % at 0.4, -1.59 % at 0.8), a gain deficit at code 63 and not a curvature. The gain at code 63 is 0.974, 0.988 and 1.011 at ss_cold, tt and ff_hot (bench `gain`). Operating points at x_i = 0 (offset bench with mismatch off) give I_B at 0.972, 0.977 and 0.980 of 1 uA and I_A at 0.990, 0.993 and 0.995 of 63 x 160 nA. Both carry the reference's 0.8 % loss in the bench's 100 MOhm source, and I_B loses about 1.5 % more because the I_B tail runs at 0.31 to 0.33 V of V_SD against 0.9 V on its diode. The rest, a spread of about 3.7 % from ss_cold to ff_hot, comes from the ratio of the input and output pairs' slopes, which run at densities ten times apart at code 63, the same cause as the gain rows at codes 1 and 8. Centering I_B cannot bring the spread inside the limit, since +-1.85 % of gain alone is 1.48 % of full scale at x_i = 0.8. Lowering k trades tt against ss_cold (k = 0.7 gives 0.86 %, 1.38 % and 0.33 %) and was not taken.
 
-Fix: revision 3 keeps the input side and the output pair near the same part of the slope curve at code 63, and the I_B tail now runs at its reference device's V_SD (`doc/blocks/sa_regulator.md`). The gain core's block bench gives 0.20, 0.10 and 0.12 % at tt, ss_cold and ff_hot with k retuned to 0.95 (`gain_core_dc.sp`, schematic). This was the second recorded attempt on this row.
+Fix: revision 3 keeps the input side and the output pair near the same part of the slope curve at code 63, and the I_B tail now runs at its reference device's V_SD (`doc/blocks/sa_regulator.md`). The gain core's block bench gives 0.20, 0.10 and 0.12 % at tt, ss_cold and ff_hot with k retuned to 0.95 (`benches/core.sp`, schematic). This was the second recorded attempt on this row.
 
 ## Start-up at code 1 takes 116 to 199 us
 
@@ -84,7 +84,7 @@ Fix: the segment is switched at its gate. Its drain stays on G, and its gate is 
 
 ## Output segment switch too narrow at ss_cold
 
-The output segment's NMOS switch carries up to 0.2 uA into the OTA's virtual ground at 0.85 V, with only 0.77 V of gate drive at ss_cold. At W = 0.5 um the gain at codes 1 and 8 was 0.936 and 0.939 at ss_cold, and at W = 2 um 0.989 and 0.993 (`gain_core_dc.sp` on the netlist with the switch width edited, schematic).
+The output segment's NMOS switch carries up to 0.2 uA into the OTA's virtual ground at 0.85 V, with only 0.77 V of gate drive at ss_cold. At W = 0.5 um the gain at codes 1 and 8 was 0.936 and 0.939 at ss_cold, and at W = 2 um 0.989 and 0.993 (the DC sweep of `benches/core.sp` as a plain block deck, on the netlist with the switch width edited, schematic).
 
 Cause: the switch's drop lowers the V_SD of the three switched output units below that of the five others, and the kit's pfet_01v8 at 10 nA per square still has enough output conductance at low V_SD to move the split.
 
@@ -92,7 +92,7 @@ Fix: W = 8 um, which gives 0.991 and 0.996.
 
 ## Output density too high at code 63 for ff_hot
 
-With four of the eight output units on at codes 32 and up (20 nA per square), the peak error at code 63 was 0.55 % at ff_hot against 0.12 % with five (16 nA per square), with the gain at code 63 at 0.989 (`gain_core_dc.sp` with one output unit moved to the switched segment in the netlist, schematic).
+With four of the eight output units on at codes 32 and up (20 nA per square), the peak error at code 63 was 0.55 % at ff_hot against 0.12 % with five (16 nA per square), with the gain at code 63 at 0.989 (the same block deck with one output unit moved to the switched segment in the netlist, schematic).
 
 Cause: at ff_hot the slope rises with ln J across the band, so the output pair's density sets the code-63 gain, and the active quad puts the input side lower in the band than c J1 because the slope bends above 100 nA per square.
 

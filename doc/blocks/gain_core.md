@@ -35,7 +35,7 @@ The output pair follows the quad enable (finding R16). Where the slope is linear
 
 For branch 1 the replica unit Mreplica (gate on G1 through Mrgate) carries I1/8 at codes 32 and up. The NMOS mirror Mrmirror/Mrcopy turns it into the PMOS diode Mtaildiode, and the tail Mtail (16 units of that diode) feeds 2 I1 into P1 (`p_p`). The small device Msmall (gate G1) and the large device Mlarge (gate and drain H1) share that tail, and the NMOS mirror Mqmirror/Mqcopy makes Mlarge carry the current of Msmall. The input side then reads V_SG(input) - V_SG(small) + V_SG(large), all at I1.
 
-Mlarge was fixed first at W/L 200, a quarter of the input pair's density (c k = 1/4), and k, the density of Msmall over the input pair, was swept at code 63 on `gain_core_dc.sp` with Msmall's width changed in the netlist (schematic, ideal neighbours):
+Mlarge was fixed first at W/L 200, a quarter of the input pair's density (c k = 1/4), and k, the density of Msmall over the input pair, was swept at code 63 with Msmall's width changed in the netlist (schematic, ideal neighbours, the DC sweep of `benches/core.sp` run as a plain block deck at ngspice's default tolerances):
 
 | k | Msmall unit W (um) | Peak error tt (% FS) | ss_cold | ff_hot | Gain code 63 tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|
@@ -45,9 +45,9 @@ Mlarge was fixed first at W/L 200, a quarter of the input pair's density (c k = 
 | 1.0 | 17.69 | 0.31 | 0.19 | 0.14 | 0.992 / 0.997 / 0.995 |
 | 1.1 | 16.08 | 0.54 | 0.41 | 0.40 | 0.986 / 0.990 / 0.989 |
 
-We took k = 0.95 (Msmall at W/L 52.6, so c = 0.26), which has the lowest worst corner. With the quad shorted (H tied to G, quad removed, the netlist of the quad bench) the same bench gives 1.37, 0.30 and 3.63 %, so the quad improves the peak error 6.8, 3.1 and 31 times.
+We took k = 0.95 (Msmall at W/L 52.6, so c = 0.26), which has the lowest worst corner. With the quad shorted (H tied to G, quad removed, the netlist of the quad bench) the same deck gives 1.37, 0.30 and 3.63 %, so the quad improves the peak error 6.8, 3.1 and 31 times.
 
-The two ways of following the output density (R16) were compared on the same bench. The second, Mlarge at W/L 400 (c k = 1/8) with all eight output units on at every code, gave at best 0.23, 0.30 and 0.09 % (k = 0.8) and 0.47, 0.17 and 0.50 % at k = 0.95, and its gain at code 32 fell to 0.93 at ff_hot. The switched output segment is kept.
+The two ways of following the output density (R16) were compared on the same deck. The second, Mlarge at W/L 400 (c k = 1/8) with all eight output units on at every code, gave at best 0.23, 0.30 and 0.09 % (k = 0.8) and 0.47, 0.17 and 0.50 % at k = 0.95, and its gain at code 32 fell to 0.93 at ff_hot. The switched output segment is kept.
 
 ## Sizes
 
@@ -64,23 +64,24 @@ The two ways of following the output density (R16) were compared on the same ben
 
 ## Measured figures
 
-Schematic with junction areas and no wire loads, with ideal neighbours: S_A held at vdd - 0.28 V, an ideal 1 uA into `sb`, ideal DAC halves and the receiver's 1 GOhm (and 1 pF in the AC bench), `i_p` and `i_n` held at 0.85 V. x_o is (I(i_p) - I(i_n))/1 uA.
+The rows marked core are `signoff sim signoff/gain_core.toml core --corner CORNER --schematic` (and without `--schematic` for the extracted layout). The AC figures are the plain block deck `benches/block/gain_core_ac.sp` with its kit header edited to each corner. Both are the schematic with junction areas and no wire loads, with ideal neighbours: S_A held at vdd - 0.28 V, an ideal 1 uA into `sb`, ideal DAC halves and the receiver's 1 GOhm (and 1 pF in the AC bench), `i_p` and `i_n` held at 0.85 V. x_o is (I(i_p) - I(i_n))/1 uA.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Gain over I_B/I_A, code 1 | 0.996 | 0.991 | 1.004 | gain_core_dc |
-| code 7 | 1.024 | 0.996 | 1.087 | gain_core_dc |
-| code 8 | 1.003 | 0.996 | 1.014 | gain_core_dc |
-| code 31 | 1.007 | 0.978 | 1.064 | gain_core_dc |
-| code 32 | 0.981 | 1.004 | 0.959 | gain_core_dc |
-| code 63 | 0.995 | 1.000 | 0.999 | gain_core_dc |
-| Peak error, code 63 (% FS) | 0.20 | 0.10 | 0.12 | gain_core_dc |
+| Gain over I_B/I_A, code 1 | 0.996 | 0.991 | 1.004 | core |
+| code 7 | 1.024 | 0.996 | 1.087 | core |
+| code 8 | 1.003 | 0.996 | 1.014 | core |
+| code 31 | 1.007 | 0.978 | 1.064 | core |
+| code 32 | 0.981 | 1.004 | 0.960 | core |
+| code 63 | 0.995 | 1.000 | 0.999 | core |
+| Peak error, code 63 (% FS) | 0.20 | 0.10 | 0.12 | core |
+| Peak error, code 63, extracted layout (% FS) | 0.20 | 0.10 | 0.12 | core |
 | -3 dB bandwidth, code 1 (kHz) | 86 | 92 | 84 | gain_core_ac |
 | Input-node capacitance, code 1, with 1 pF of receiver (pF) | 2.60 | 2.69 | 2.54 | gain_core_ac |
 | the same with the 7/8 segment switched at its drain (pF) | 3.70 | 3.87 | 3.58 | gain_core_ac on an edited netlist |
 | -3 dB bandwidth with the drain switch (kHz) | 59 | 62 | 57 | gain_core_ac on an edited netlist |
 
-The steps at codes 7, 31 and 32 are the range edges, where the 1/8 segment reaches 90 nA per square (code 7), the bypassed input side 50 nA per square (code 31), and the quad starts at its lowest current (code 32). They have no row, but a gain-control loop around the channel will see them as steps of up to 9 % at ff_hot. At code 63, ss_cold and x_i = 0.8, `in_p` falls to 0.20 V (operating point of the same bench), which the DAC sinks must hold.
+The steps at codes 7, 31 and 32 are the range edges, where the 1/8 segment reaches 90 nA per square (code 7), the bypassed input side 50 nA per square (code 31), and the quad starts at its lowest current (code 32). They have no row, but a gain-control loop around the channel will see them as steps of up to 9 % at ff_hot. At ss_cold and x_i = 0.8, `in_p` falls to 0.20 V at code 63 and to 0.21 V at code 7, where the 1/8 segment alone carries 0.9 of 1.12 uA, and the DAC sinks must hold both.
 
 The loop devices' output conductance is small against their gm, so their V_SD swing with the signal costs little loop voltage (finding R11). At code 63 and x_i = 0 (tt, schematic, the ideal neighbours above):
 

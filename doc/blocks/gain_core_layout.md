@@ -63,7 +63,7 @@ Ports are labelled on metal in the top cell, on their metal3 riser or, for nets 
 
 ## Results
 
-Sign-off (`signoff run signoff/gain_core.toml`) finds no DRC violation in the PDK's KLayout deck or in Magic's full rules, and netgen matches 124 devices and 11 ports. The configuration has the block's area row and four rows from the block testbench `benches/block/gain_core_dc.sp` on the extracted netlist. That deck sets its own temperature and supply, so its rows run at tt only.
+Sign-off (`signoff run signoff/gain_core.toml`) finds no DRC violation in the PDK's KLayout deck or in Magic's full rules, and netgen matches 124 devices and 11 ports. The configuration has one row, the peak error at code 63 from `benches/core.sp` on the extracted netlist at all three corners, and a goal on the block's area (15,615 um2).
 
 Extracted wiring capacitance (`build/extracted/gain_core.spice`, every capacitor on the net):
 
@@ -77,13 +77,15 @@ Extracted wiring capacitance (`build/extracted/gain_core.spice`, every capacitor
 
 Most of it is coupling between a unit's drain and source stripes and the well junction to the substrate, which Magic extracts as a capacitor to `vss`. Below code 32 the switches join G, H and P into one node per side, and that node then carries 426 fF (p) and 418 fF (n) to other nets. An AC run of the block at 1 kHz (tt) puts the total on `in_p` at 1.37 pF at code 1 on the extracted netlist, against 1.02 pF on the schematic, so with the receiver's 1 pF a side holds about 2.4 pF of the 4.0 pF that the code-1 bandwidth allows.
 
-Block testbench at tt, ideal neighbours, with reltol tightened as in the sign-off configuration:
+`benches/core.sp` with ideal neighbours (`signoff sim signoff/gain_core.toml core --corner CORNER`, with `--schematic` for the schematic column):
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| Gain, code 1 | 0.9961 | 0.9961 |
-| Gain, code 8 | 1.0031 | 1.0031 |
-| Gain, code 63 | 0.9923 | 0.9922 |
-| Peak error, code 63 (% FS) | 0.308 | 0.308 |
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Gain, code 1 | tt | 0.9961 | 0.9961 |
+| Gain, code 8 | tt | 1.0031 | 1.0031 |
+| Gain, code 63 | tt | 0.9953 | 0.9953 |
+| Peak error, code 63 (% FS) | tt | 0.200 | 0.203 |
+| Peak error, code 63 (% FS) | ss_cold | 0.099 | 0.102 |
+| Peak error, code 63 (% FS) | ff_hot | 0.122 | 0.120 |
 
-With the default ngspice tolerances the same deck gives 0.987 at code 8 on the extracted netlist. Its gains are finite differences over steps of 10 nA, and a node voltage may stop 0.6 mV from the answer and still count as converged, so the configuration sets `reltol=1e-5`.
+The deck takes its gains from an AC run and its peak error from a DC sweep. The configuration still sets `reltol=1e-5`, because an earlier form of the deck took the gains as finite differences over steps of 10 nA, which the default tolerances moved by 1.6 % at code 8.
