@@ -181,3 +181,37 @@ is not built yet, and the item stands in ``signoff/pending``.
      - The headroom row gates at every corner, and the DAC's sinks and switches are
        sized for a 0.20 V pin.
      - headroom bench at every corner (own row ``headroom``)
+   * - R20
+     - Offset at code 63 has thin margin. Over 100 seeds the core alone gives 0.94 %
+       (schematic, tt, ideal neighbours) and the channel 0.80 %, and 30-seed sets give
+       0.60 to 0.91 %. The quad mirrors (0.37 %) and the five-unit output pair
+       (0.52 %) are the largest terms.
+     - degrades margin
+     - Open. Doubling the quad devices' area at the same W/L was drawn and signed off,
+       but gave 0.83 % on the row's 30 seeds, cut the code-1 bandwidth at ff_hot from
+       71 to 68 kHz and raised the peak error to 0.40 %, so it was not kept. Four times
+       the mirror area at W = 48 um broke the latch-up tap distance (LU.2) in the
+       drawn mirror row.
+     - offset bench, row ``offset_sigma`` (30 fixed seeds, extracted core)
+   * - R21
+     - Without the timed pull-down of R17, start-up at code 1 took 106 us at ss_cold:
+       in_n was lifted to 1.60 V by 20 us and then fell on about 60 nA.
+     - blocks startup
+     - The pull-down of R17 in the DAC leaf, gated by the bias block's start output.
+     - startup bench at every corner, which prints in_n at 20 us
+   * - R22
+     - The headroom row read a negative margin on the bias block's fast-charge detector,
+       which is in triode by design, because a bias netlist nested one level deeper
+       missed the triode list's pattern, and at ss_cold the operating points away from
+       x_i = 0 overflowed a res_xhigh_po term, so no figure came out.
+     - blocks the own row headroom
+     - The bias leaf keeps the detector at the pattern's path, and the bench reads its
+       margins from a held transient instead of from separate operating points. The
+       code-7 level of in_p (0.21 V at ss_cold) is given beside the code-63 one.
+     - headroom bench at every corner
+   * - R23
+     - The gain core's notes named a block deck that had been replaced, and one table
+       carried the figure of an earlier k.
+     - cosmetic
+     - The notes name ``benches/core.sp`` and carry its figures.
+     - none
