@@ -217,12 +217,21 @@ close $log
 set off_current 1e-9
 set worst ""
 set count 0
+set supplied [dict create]
 foreach line [split $output \n] {
     if {[regexp {^margin (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> code input path value current]} {
         if {![string is double -strict $value] || ![string is double -strict $current]} {
             fail "unreadable margin '$value' or current '$current' of $path"
         }
         incr count
+        if {$input == 0 && [string match {xdut.xdac.xmsw[pn]*} $path]} {
+            if {![dict exists $supplied "a $code"]} {
+                dict set supplied "a $code" 0.0
+            }
+            dict set supplied "a $code" [expr {[dict get $supplied "a $code"] + $current}]
+        } elseif {$input == 0 && $path eq "xdut.xreg.xmib"} {
+            dict set supplied "b $code" $current
+        }
         if {abs($value) > 5.0} {
             fail "margin of $value V for $path at code $code, x_i = $input: a false operating point"
         }
@@ -245,3 +254,19 @@ if {$count != $expected} {
 lassign $worst value path code input
 puts "worst device: $path at code $code, x_i = $input"
 puts [format "margin_mv = %.1f" [expr {1000.0 * $value}]]
+
+# I_A is the sum of the DAC's switch currents and I_B the I_B tail's, both at
+# x_i = 0. Their ratio over nominal (1 uA over N x 160 nA) must hold within 0.5 %.
+if {[lindex $argv 0] eq "channel"} {
+    set error 0.0
+    foreach code {1 8 63} {
+        if {![dict exists $supplied "a $code"] || ![dict exists $supplied "b $code"]} {
+            fail "no DAC switch or I_B tail current read at code $code"
+        }
+        set ia [expr {[dict get $supplied "a $code"] / ($code * 160e-9)}]
+        set ib [expr {[dict get $supplied "b $code"] / 1e-6}]
+        puts [format "code %d: I_A %.5f, I_B %.5f, I_B/I_A %.5f of nominal" $code $ia $ib [expr {$ib / $ia}]]
+        set error [expr {max($error, 100.0 * abs($ib / $ia - 1.0))}]
+    }
+    puts [format "current_ratio_error_pct = %.4f" $error]
+}
