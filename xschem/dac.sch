@@ -13,8 +13,13 @@ C {iopin.sym} -600 -700 0 0 {name=p6 lab=d3}
 C {iopin.sym} -600 -660 0 0 {name=p7 lab=d4}
 C {iopin.sym} -600 -620 0 0 {name=p8 lab=d5}
 C {iopin.sym} -600 -580 0 0 {name=p9 lab=dac_bias}
-C {iopin.sym} -600 -540 0 0 {name=p10 lab=in_p}
-C {iopin.sym} -600 -500 0 0 {name=p11 lab=in_n}
+C {iopin.sym} -600 -540 0 0 {name=p10 lab=start}
+C {iopin.sym} -600 -500 0 0 {name=p11 lab=in_p}
+C {iopin.sym} -600 -460 0 0 {name=p12 lab=in_n}
+C {iopin.sym} -600 -420 0 0 {name=p13 lab=rng}
+C {iopin.sym} -600 -380 0 0 {name=p14 lab=rng_b}
+C {iopin.sym} -600 -340 0 0 {name=p15 lab=qen}
+C {iopin.sym} -600 -300 0 0 {name=p16 lab=qen_b}
 T {bit inverters, one unit per bit} 0 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -960 0 0 {name=MBITP[5:0]
 W=1
@@ -126,6 +131,153 @@ C {lab_pin.sym} 620 -800 0 0 {name=l21 lab=d5,d4,d3,d2,d1,d0}
 C {lab_pin.sym} 660 -800 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 660 -830 0 0 {name=l23 lab=off5,off4,off3,off2,off1,off0}
 C {lab_pin.sym} 660 -770 0 0 {name=l24 lab=vss}
+T {range and quad enable for the gain core, 60 fF loads} 960 -1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -960 0 0 {name=MRNGBP[2:0]
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -960 0 0 {name=l180 lab=d5,d4,d3}
+C {lab_pin.sym} 980 -960 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 980 -990 0 0 {name=l182 lab=vdd,rng_stack1,rng_stack2}
+C {lab_pin.sym} 980 -930 0 0 {name=l183 lab=rng_stack1,rng_stack2,rng_b}
+T {rng_b = not (d3 or d4 or d5), series stack} 1020 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -800 0 0 {name=MRNGBN[2:0]
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -800 0 0 {name=l184 lab=d5,d4,d3}
+C {lab_pin.sym} 980 -800 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 980 -830 0 0 {name=l186 lab=rng_b}
+C {lab_pin.sym} 980 -770 0 0 {name=l187 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -960 0 0 {name=MRNGP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -960 0 0 {name=l188 lab=rng_b}
+C {lab_pin.sym} 1300 -960 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1300 -990 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 1300 -930 0 0 {name=l191 lab=rng}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -800 0 0 {name=MRNGN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -800 0 0 {name=l192 lab=rng_b}
+C {lab_pin.sym} 1300 -800 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 1300 -830 0 0 {name=l194 lab=rng}
+C {lab_pin.sym} 1300 -770 0 0 {name=l195 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -960 0 0 {name=MQENBP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -960 0 0 {name=l196 lab=d5}
+C {lab_pin.sym} 1620 -960 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 1620 -990 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} 1620 -930 0 0 {name=l199 lab=qen_b}
+T {own inverter, db5 stays unloaded} 1660 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=MQENBN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -800 0 0 {name=l200 lab=d5}
+C {lab_pin.sym} 1620 -800 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 1620 -830 0 0 {name=l202 lab=qen_b}
+C {lab_pin.sym} 1620 -770 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -960 0 0 {name=MQENP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -960 0 0 {name=l204 lab=qen_b}
+C {lab_pin.sym} 1940 -960 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 1940 -990 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 1940 -930 0 0 {name=l207 lab=qen}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -800 0 0 {name=MQENN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -800 0 0 {name=l208 lab=qen_b}
+C {lab_pin.sym} 1940 -800 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 1940 -830 0 0 {name=l210 lab=qen}
+C {lab_pin.sym} 1940 -770 0 0 {name=l211 lab=vss}
 T {reference} 0 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MCAS
 W=24.0

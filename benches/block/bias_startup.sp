@@ -25,7 +25,7 @@ Votan ota_ibn on 0
 XNo on on 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Csa sa_ref 0 20f
 Cvocm vocm 0 20f
-xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_bias dp dn dac
+xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_bias 0 dp dn rng rng_b qen qen_b dac
 Vdp dp 0 0.6
 Vdn dn 0 0.6
 

@@ -9,19 +9,19 @@ Vpin pin 0 0.25
 
 * code 1
 I1 vdd bias1 0.96u
-x1 vdd 0 vdd 0 0 0 0 0 bias1 p1 n1 dac
+x1 vdd 0 vdd 0 0 0 0 0 bias1 0 p1 n1 rng1 rngb1 qen1 qenb1 dac
 Vp1 p1 pin 0
 Vn1 n1 pin 0
 
 * code 8
 I8 vdd bias8 0.96u
-x8 vdd 0 0 0 0 vdd 0 0 bias8 p8 n8 dac
+x8 vdd 0 0 0 0 vdd 0 0 bias8 0 p8 n8 rng8 rngb8 qen8 qenb8 dac
 Vp8 p8 pin 0
 Vn8 n8 pin 0
 
 * code 63
 I63 vdd bias63 0.96u
-x63 vdd 0 vdd vdd vdd vdd vdd vdd bias63 p63 n63 dac
+x63 vdd 0 vdd vdd vdd vdd vdd vdd bias63 0 p63 n63 rng63 rngb63 qen63 qenb63 dac
 Vp63 p63 pin 0
 Vn63 n63 pin 0
 
