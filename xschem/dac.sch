@@ -279,10 +279,10 @@ C {lab_pin.sym} 1940 -800 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1940 -830 0 0 {name=l210 lab=qen}
 C {lab_pin.sym} 1940 -770 0 0 {name=l211 lab=vss}
 T {reference} 0 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MCAS
-W=24.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MCAS[11:0]
+W=2
 L=0.5
-nf=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,27 +290,27 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -20 -400 0 0 {name=l25 lab=dac_bias}
 C {lab_pin.sym} 20 -400 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 20 -430 0 0 {name=l27 lab=nd}
 C {lab_pin.sym} 20 -370 0 0 {name=l28 lab=yr}
-T {switch replica at unit density} 60 -410 0 0 0.2 0.2 {}
+T {12 switch units, so yr matches every xp} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -240 0 0 {name=R1
 W=0.35
-L=25
+L=5
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l29 lab=dac_bias}
 C {lab_pin.sym} 0 -210 0 0 {name=l30 lab=nd}
 C {lab_pin.sym} -20 -240 0 0 {name=l31 lab=vss}
-T {sets the sink drain level, I R about 0.15 V} 40 -250 0 0 0.2 0.2 {}
+T {short: the V_GS step from sink to lvt switch sets most of yr} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MREF[11:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,8 +328,8 @@ C {lab_pin.sym} 20 -110 0 0 {name=l34 lab=yr}
 C {lab_pin.sym} 20 -50 0 0 {name=l35 lab=vss}
 T {12 units for 0.96 uA} 60 -90 0 0 0.2 0.2 {}
 T {bit 0} 320 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -400 0 0 {name=MSWP0
-W=2.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -400 0 0 {name=MSWP0
+W=2
 L=0.5
 nf=2
 mult=1
@@ -339,16 +339,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 300 -400 0 0 {name=l36 lab=on0}
 C {lab_pin.sym} 340 -400 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 340 -430 0 0 {name=l38 lab=in_p}
 C {lab_pin.sym} 340 -370 0 0 {name=l39 lab=xp0}
-T {switch, 1 um per 40 nA} 380 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -240 0 0 {name=MDUMPP0
-W=2.0
+T {unit switch, lvt 2/0.5, one per sink} 380 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -240 0 0 {name=MDUMPP0
+W=2
 L=0.5
 nf=2
 mult=1
@@ -358,17 +358,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 300 -240 0 0 {name=l40 lab=off0}
 C {lab_pin.sym} 340 -240 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 340 -270 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 340 -210 0 0 {name=l43 lab=xp0}
-T {dump, same as the switch} 380 -250 0 0 0.2 0.2 {}
+T {dump, same unit, holds xp at yr} 380 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -80 0 0 {name=MSINKP0
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,9 +384,9 @@ C {lab_pin.sym} 300 -80 0 0 {name=l44 lab=nd}
 C {lab_pin.sym} 340 -80 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 340 -110 0 0 {name=l46 lab=xp0}
 C {lab_pin.sym} 340 -50 0 0 {name=l47 lab=vss}
-T {unit sink, 80 nA, the one instance} 380 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -400 0 0 {name=MSWN0
-W=2.0
+T {unit sink 4.8/15, 80 nA: area for matching, W inside one bin} 380 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -400 0 0 {name=MSWN0
+W=2
 L=0.5
 nf=2
 mult=1
@@ -396,15 +396,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -400 0 0 {name=l48 lab=on0}
 C {lab_pin.sym} 660 -400 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 660 -430 0 0 {name=l50 lab=in_n}
 C {lab_pin.sym} 660 -370 0 0 {name=l51 lab=xn0}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -240 0 0 {name=MDUMPN0
-W=2.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -240 0 0 {name=MDUMPN0
+W=2
 L=0.5
 nf=2
 mult=1
@@ -414,7 +414,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -240 0 0 {name=l52 lab=off0}
@@ -422,8 +422,8 @@ C {lab_pin.sym} 660 -240 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 660 -270 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 660 -210 0 0 {name=l55 lab=xn0}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -80 0 0 {name=MSINKN0
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,10 +440,10 @@ C {lab_pin.sym} 660 -80 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 660 -110 0 0 {name=l58 lab=xn0}
 C {lab_pin.sym} 660 -50 0 0 {name=l59 lab=vss}
 T {bit 1} 960 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -400 0 0 {name=MSWP1
-W=4.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -400 0 0 {name=MSWP1[1:0]
+W=2
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -451,17 +451,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 940 -400 0 0 {name=l60 lab=on1}
 C {lab_pin.sym} 980 -400 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 980 -430 0 0 {name=l62 lab=in_p}
 C {lab_pin.sym} 980 -370 0 0 {name=l63 lab=xp1}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -240 0 0 {name=MDUMPP1
-W=4.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -240 0 0 {name=MDUMPP1[1:0]
+W=2
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -469,7 +469,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 940 -240 0 0 {name=l64 lab=off1}
@@ -477,8 +477,8 @@ C {lab_pin.sym} 980 -240 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 980 -270 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 980 -210 0 0 {name=l67 lab=xp1}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -80 0 0 {name=MSINKP1[1:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -494,10 +494,10 @@ C {lab_pin.sym} 940 -80 0 0 {name=l68 lab=nd}
 C {lab_pin.sym} 980 -80 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 980 -110 0 0 {name=l70 lab=xp1}
 C {lab_pin.sym} 980 -50 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -400 0 0 {name=MSWN1
-W=4.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -400 0 0 {name=MSWN1[1:0]
+W=2
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -505,17 +505,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 -400 0 0 {name=l72 lab=on1}
 C {lab_pin.sym} 1300 -400 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1300 -430 0 0 {name=l74 lab=in_n}
 C {lab_pin.sym} 1300 -370 0 0 {name=l75 lab=xn1}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -240 0 0 {name=MDUMPN1
-W=4.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -240 0 0 {name=MDUMPN1[1:0]
+W=2
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -523,7 +523,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 -240 0 0 {name=l76 lab=off1}
@@ -531,8 +531,8 @@ C {lab_pin.sym} 1300 -240 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1300 -270 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1300 -210 0 0 {name=l79 lab=xn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -80 0 0 {name=MSINKN1[1:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -549,10 +549,10 @@ C {lab_pin.sym} 1300 -80 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1300 -110 0 0 {name=l82 lab=xn1}
 C {lab_pin.sym} 1300 -50 0 0 {name=l83 lab=vss}
 T {bit 2} 1600 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MSWP2
-W=8.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MSWP2[3:0]
+W=2
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -560,17 +560,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 -400 0 0 {name=l84 lab=on2}
 C {lab_pin.sym} 1620 -400 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1620 -430 0 0 {name=l86 lab=in_p}
 C {lab_pin.sym} 1620 -370 0 0 {name=l87 lab=xp2}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -240 0 0 {name=MDUMPP2
-W=8.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -240 0 0 {name=MDUMPP2[3:0]
+W=2
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -578,7 +578,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 -240 0 0 {name=l88 lab=off2}
@@ -586,8 +586,8 @@ C {lab_pin.sym} 1620 -240 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1620 -270 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1620 -210 0 0 {name=l91 lab=xp2}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=MSINKP2[3:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -603,10 +603,10 @@ C {lab_pin.sym} 1580 -80 0 0 {name=l92 lab=nd}
 C {lab_pin.sym} 1620 -80 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1620 -110 0 0 {name=l94 lab=xp2}
 C {lab_pin.sym} 1620 -50 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 -400 0 0 {name=MSWN2
-W=8.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -400 0 0 {name=MSWN2[3:0]
+W=2
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -614,17 +614,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1900 -400 0 0 {name=l96 lab=on2}
 C {lab_pin.sym} 1940 -400 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1940 -430 0 0 {name=l98 lab=in_n}
 C {lab_pin.sym} 1940 -370 0 0 {name=l99 lab=xn2}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 -240 0 0 {name=MDUMPN2
-W=8.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -240 0 0 {name=MDUMPN2[3:0]
+W=2
 L=0.5
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -632,7 +632,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1900 -240 0 0 {name=l100 lab=off2}
@@ -640,8 +640,8 @@ C {lab_pin.sym} 1940 -240 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1940 -270 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 1940 -210 0 0 {name=l103 lab=xn2}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -80 0 0 {name=MSINKN2[3:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -658,10 +658,10 @@ C {lab_pin.sym} 1940 -80 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1940 -110 0 0 {name=l106 lab=xn2}
 C {lab_pin.sym} 1940 -50 0 0 {name=l107 lab=vss}
 T {bit 3} 2240 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -400 0 0 {name=MSWP3
-W=16.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 -400 0 0 {name=MSWP3[7:0]
+W=2
 L=0.5
-nf=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -669,17 +669,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 -400 0 0 {name=l108 lab=on3}
 C {lab_pin.sym} 2260 -400 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 2260 -430 0 0 {name=l110 lab=in_p}
 C {lab_pin.sym} 2260 -370 0 0 {name=l111 lab=xp3}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -240 0 0 {name=MDUMPP3
-W=16.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 -240 0 0 {name=MDUMPP3[7:0]
+W=2
 L=0.5
-nf=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -687,7 +687,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 -240 0 0 {name=l112 lab=off3}
@@ -695,8 +695,8 @@ C {lab_pin.sym} 2260 -240 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 2260 -270 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 2260 -210 0 0 {name=l115 lab=xp3}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -80 0 0 {name=MSINKP3[7:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -712,10 +712,10 @@ C {lab_pin.sym} 2220 -80 0 0 {name=l116 lab=nd}
 C {lab_pin.sym} 2260 -80 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2260 -110 0 0 {name=l118 lab=xp3}
 C {lab_pin.sym} 2260 -50 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 -400 0 0 {name=MSWN3
-W=16.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 -400 0 0 {name=MSWN3[7:0]
+W=2
 L=0.5
-nf=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -723,17 +723,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2540 -400 0 0 {name=l120 lab=on3}
 C {lab_pin.sym} 2580 -400 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 2580 -430 0 0 {name=l122 lab=in_n}
 C {lab_pin.sym} 2580 -370 0 0 {name=l123 lab=xn3}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 -240 0 0 {name=MDUMPN3
-W=16.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 -240 0 0 {name=MDUMPN3[7:0]
+W=2
 L=0.5
-nf=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -741,7 +741,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2540 -240 0 0 {name=l124 lab=off3}
@@ -749,8 +749,8 @@ C {lab_pin.sym} 2580 -240 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 2580 -270 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 2580 -210 0 0 {name=l127 lab=xn3}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -80 0 0 {name=MSINKN3[7:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -767,10 +767,10 @@ C {lab_pin.sym} 2580 -80 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 2580 -110 0 0 {name=l130 lab=xn3}
 C {lab_pin.sym} 2580 -50 0 0 {name=l131 lab=vss}
 T {bit 4} 2880 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 -400 0 0 {name=MSWP4
-W=32.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 -400 0 0 {name=MSWP4[15:0]
+W=2
 L=0.5
-nf=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -778,17 +778,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2860 -400 0 0 {name=l132 lab=on4}
 C {lab_pin.sym} 2900 -400 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2900 -430 0 0 {name=l134 lab=in_p}
 C {lab_pin.sym} 2900 -370 0 0 {name=l135 lab=xp4}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 -240 0 0 {name=MDUMPP4
-W=32.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 -240 0 0 {name=MDUMPP4[15:0]
+W=2
 L=0.5
-nf=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -796,7 +796,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2860 -240 0 0 {name=l136 lab=off4}
@@ -804,8 +804,8 @@ C {lab_pin.sym} 2900 -240 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 2900 -270 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 2900 -210 0 0 {name=l139 lab=xp4}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 -80 0 0 {name=MSINKP4[15:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -821,10 +821,10 @@ C {lab_pin.sym} 2860 -80 0 0 {name=l140 lab=nd}
 C {lab_pin.sym} 2900 -80 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 2900 -110 0 0 {name=l142 lab=xp4}
 C {lab_pin.sym} 2900 -50 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -400 0 0 {name=MSWN4
-W=32.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -400 0 0 {name=MSWN4[15:0]
+W=2
 L=0.5
-nf=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -832,17 +832,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3180 -400 0 0 {name=l144 lab=on4}
 C {lab_pin.sym} 3220 -400 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 3220 -430 0 0 {name=l146 lab=in_n}
 C {lab_pin.sym} 3220 -370 0 0 {name=l147 lab=xn4}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -240 0 0 {name=MDUMPN4
-W=32.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -240 0 0 {name=MDUMPN4[15:0]
+W=2
 L=0.5
-nf=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -850,7 +850,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3180 -240 0 0 {name=l148 lab=off4}
@@ -858,8 +858,8 @@ C {lab_pin.sym} 3220 -240 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 3220 -270 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 3220 -210 0 0 {name=l151 lab=xn4}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -80 0 0 {name=MSINKN4[15:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -876,10 +876,10 @@ C {lab_pin.sym} 3220 -80 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 3220 -110 0 0 {name=l154 lab=xn4}
 C {lab_pin.sym} 3220 -50 0 0 {name=l155 lab=vss}
 T {bit 5} 3520 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 -400 0 0 {name=MSWP5
-W=64.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 -400 0 0 {name=MSWP5[31:0]
+W=2
 L=0.5
-nf=64
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -887,17 +887,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3500 -400 0 0 {name=l156 lab=on5}
 C {lab_pin.sym} 3540 -400 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 3540 -430 0 0 {name=l158 lab=in_p}
 C {lab_pin.sym} 3540 -370 0 0 {name=l159 lab=xp5}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 -240 0 0 {name=MDUMPP5
-W=64.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 -240 0 0 {name=MDUMPP5[31:0]
+W=2
 L=0.5
-nf=64
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -905,7 +905,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3500 -240 0 0 {name=l160 lab=off5}
@@ -913,8 +913,8 @@ C {lab_pin.sym} 3540 -240 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 3540 -270 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 3540 -210 0 0 {name=l163 lab=xp5}
 C {sky130_fd_pr/nfet_01v8.sym} 3520 -80 0 0 {name=MSINKP5[31:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -930,10 +930,10 @@ C {lab_pin.sym} 3500 -80 0 0 {name=l164 lab=nd}
 C {lab_pin.sym} 3540 -80 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 3540 -110 0 0 {name=l166 lab=xp5}
 C {lab_pin.sym} 3540 -50 0 0 {name=l167 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 -400 0 0 {name=MSWN5
-W=64.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 -400 0 0 {name=MSWN5[31:0]
+W=2
 L=0.5
-nf=64
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -941,17 +941,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3820 -400 0 0 {name=l168 lab=on5}
 C {lab_pin.sym} 3860 -400 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 3860 -430 0 0 {name=l170 lab=in_n}
 C {lab_pin.sym} 3860 -370 0 0 {name=l171 lab=xn5}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 -240 0 0 {name=MDUMPN5
-W=64.0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 -240 0 0 {name=MDUMPN5[31:0]
+W=2
 L=0.5
-nf=64
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -959,7 +959,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3820 -240 0 0 {name=l172 lab=off5}
@@ -967,8 +967,8 @@ C {lab_pin.sym} 3860 -240 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 3860 -270 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 3860 -210 0 0 {name=l175 lab=xn5}
 C {sky130_fd_pr/nfet_01v8.sym} 3840 -80 0 0 {name=MSINKN5[31:0]
-W=6.0
-L=12
+W=4.8
+L=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
