@@ -14,6 +14,7 @@ C {iopin.sym} -400 -360 0 0 {name=p7 lab=cell_ibp}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=cell_ibn}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=ota_ibp}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=ota_ibn}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=start}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -500 0 0 {name=R1
 W=0.35
 L=35
@@ -409,7 +410,7 @@ C {lab_pin.sym} 1280 10 0 0 {name=l86 lab=sa_ref}
 T {follower load, 0.25 uA, no room for a cascode} 1320 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -500 0 0 {name=M24
 W=4
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,11 +426,11 @@ C {lab_pin.sym} 1660 -500 0 0 {name=l87 lab=pg}
 C {lab_pin.sym} 1700 -500 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1700 -530 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1700 -470 0 0 {name=l90 lab=dac_start}
-T {detector load, about 0.1 uA} 1740 -510 0 0 0.2 0.2 {}
+T {detector load, about 30 nA (W=2 gave 0.1 uA)} 1740 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -340 0 0 {name=M25
-W=1
-L=1
-nf=1
+W=4.8
+L=15
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -444,7 +445,7 @@ C {lab_pin.sym} 1660 -340 0 0 {name=l91 lab=dac_bias}
 C {lab_pin.sym} 1700 -340 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 1700 -370 0 0 {name=l93 lab=dac_start}
 C {lab_pin.sym} 1700 -310 0 0 {name=l94 lab=vss}
-T {detector, trips well below dac_bias} 1740 -350 0 0 0.2 0.2 {}
+T {detector, one DAC sink unit: trips at 30 nA, 40 mV below final} 1740 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -180 0 0 {name=M26
 W=2
 L=0.5
@@ -532,3 +533,88 @@ C {lab_pin.sym} 2100 110 0 0 {name=l113 lab=vocm}
 C {lab_pin.sym} 2100 170 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 2080 140 0 0 {name=l115 lab=vss}
 T {divider bottom} 2140 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -500 0 0 {name=M27
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -500 0 0 {name=l116 lab=pg}
+C {lab_pin.sym} 2540 -500 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 2540 -530 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 2540 -470 0 0 {name=l119 lab=start_ramp}
+T {timer charge, about 30 nA like M24} 2580 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -340 0 0 {name=M28
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -340 0 0 {name=l120 lab=dac_start}
+C {lab_pin.sym} 2540 -340 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 2540 -370 0 0 {name=l122 lab=start_ramp}
+C {lab_pin.sym} 2540 -310 0 0 {name=l123 lab=vss}
+T {timer reset while dac_start is high, L=1 against glitches} 2580 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -180 0 0 {name=C1
+model=cap_mim_m3_1
+W=10
+L=10
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 2520 -210 0 0 {name=l124 lab=start_ramp}
+C {lab_pin.sym} 2520 -150 0 0 {name=l125 lab=vss}
+T {0.2 pF, about 6 us at 30 nA} 2560 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -20 0 0 {name=M29
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -20 0 0 {name=l126 lab=start_ramp}
+C {lab_pin.sym} 2540 -20 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 2540 -50 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 2540 10 0 0 {name=l129 lab=start}
+T {start follows vdd from the ramp on} 2580 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 140 0 0 {name=M30
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 140 0 0 {name=l130 lab=start_ramp}
+C {lab_pin.sym} 2540 140 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 2540 110 0 0 {name=l132 lab=start}
+C {lab_pin.sym} 2540 170 0 0 {name=l133 lab=vss}
+T {start at vss once the timer has run} 2580 130 0 0 0.2 0.2 {}

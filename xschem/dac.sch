@@ -58,9 +58,9 @@ C {lab_pin.sym} -20 -800 0 0 {name=l5 lab=d5,d4,d3,d2,d1,d0}
 C {lab_pin.sym} 20 -800 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -830 0 0 {name=l7 lab=db5,db4,db3,db2,db1,db0}
 C {lab_pin.sym} 20 -770 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -960 0 0 {name=MONP[5:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -960 0 0 {name=MONP[5:0]
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,14 +69,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 300 -960 0 0 {name=l9 lab=db5,db4,db3,db2,db1,db0}
 C {lab_pin.sym} 340 -960 0 0 {name=l10 lab=dac_bias}
 C {lab_pin.sym} 340 -990 0 0 {name=l11 lab=dac_bias}
 C {lab_pin.sym} 340 -930 0 0 {name=l12 lab=on5,on4,on3,on2,on1,on0}
-T {switch gate high is dac_bias} 380 -970 0 0 0.2 0.2 {}
+T {lvt: dac_bias gives a pfet_01v8 only 10 nA at ss_cold} 380 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -800 0 0 {name=MONN[5:0]
 W=0.42
 L=0.15
@@ -95,9 +95,9 @@ C {lab_pin.sym} 300 -800 0 0 {name=l13 lab=db5,db4,db3,db2,db1,db0}
 C {lab_pin.sym} 340 -800 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 340 -830 0 0 {name=l15 lab=on5,on4,on3,on2,on1,on0}
 C {lab_pin.sym} 340 -770 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -960 0 0 {name=MOFFP[5:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -960 0 0 {name=MOFFP[5:0]
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -960 0 0 {name=l17 lab=d5,d4,d3,d2,d1,d0}
@@ -984,3 +984,60 @@ C {lab_pin.sym} 3820 -80 0 0 {name=l176 lab=nd}
 C {lab_pin.sym} 3860 -80 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 3860 -110 0 0 {name=l178 lab=xn5}
 C {lab_pin.sym} 3860 -50 0 0 {name=l179 lab=vss}
+T {start-up} 4160 -540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 -400 0 0 {name=MPULLP[3:0]
+W=0.6
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 -400 0 0 {name=l212 lab=start}
+C {lab_pin.sym} 4180 -400 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 4180 -430 0 0 {name=l214 lab=in_p,pull_p[2:0]}
+C {lab_pin.sym} 4180 -370 0 0 {name=l215 lab=pull_p[2:0],vss}
+T {timed pull-down: four 0.6/20 in series, about 1 uA while start is high} 4220 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 -240 0 0 {name=MPULLN[3:0]
+W=0.6
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 -240 0 0 {name=l216 lab=start}
+C {lab_pin.sym} 4180 -240 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 4180 -270 0 0 {name=l218 lab=in_n,pull_n[2:0]}
+C {lab_pin.sym} 4180 -210 0 0 {name=l219 lab=pull_n[2:0],vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 -80 0 0 {name=MBYPASS
+W=8
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 -80 0 0 {name=l220 lab=start}
+C {lab_pin.sym} 4180 -80 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 4180 -110 0 0 {name=l222 lab=dac_bias}
+C {lab_pin.sym} 4180 -50 0 0 {name=l223 lab=nd}
+T {shorts R1 while starting, so the detector on dac_bias sees nd} 4220 -90 0 0 0.2 0.2 {}

@@ -3,8 +3,9 @@ bias block: output currents, sa_ref and vocm at the pin extremes
 .temp 27
 .param vsup=1.8
 .include ../../build/netlist/bias.spice
+.include ../../build/netlist/dac.spice
 
-xbias vddb 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn bias
+xbias vddb 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
 Vdd vdd 0 {vsup}
 Vsupply vdd vddb 0
 
@@ -18,11 +19,16 @@ Vcellp vdd cell_ibp 0.45
 Votap vdd ota_ibp 0.8
 Vcelln cell_ibn 0 0.3
 Votan ota_ibn 0 0.6
-Vdac dac_bias 0 0.8
+
+* the DAC at code 63 loads dac_bias, so the detector and start see their real level
+Vdac dac_bias dac_pin 0
+xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_pin start dp dn rng rng_b qen qen_b dac
+Vdp dp 0 0.6
+Vdn dn 0 0.6
 
 .control
 set num_threads=1
-save v(vdd) v(iref) v(sa_ref) v(vocm) v(dac_bias) i(vsupply) i(vcellp) i(votap) i(vcelln) i(votan) i(vdac)
+save v(vdd) v(iref) v(sa_ref) v(vocm) v(dac_bias) v(start) i(vsupply) i(vcellp) i(votap) i(vcelln) i(votan) i(vdac)
 dc vcellp 0.45 1.1 0.65 vcelln 0.3 0.9 0.6
 let iin = 1u - v(iref)/100meg
 let e_cell_ibp = (i(vcellp)/iin - 1)*100
@@ -33,6 +39,6 @@ let e_dac_bias = (i(vdac)/(0.96*iin) - 1)*100
 let drop = v(vdd) - v(sa_ref)
 let ivdd = i(vsupply)*1e6
 print e_cell_ibp e_ota_ibp e_cell_ibn e_ota_ibn e_dac_bias
-print v(iref) drop v(vocm) ivdd
+print v(iref) drop v(vocm) ivdd v(dac_bias) v(start)
 .endc
 .end
