@@ -2,44 +2,80 @@
 
 ## Bias
 
-The bias block turns the 1 uA at `iref` into the block currents and the two reference voltages. Every current comes from one NMOS and one PMOS wide-swing cascode mirror. Each reference branch sets its own cascode gate by a resistor in the diode connection: `iref` drives the NMOS cascode gates, and 35 um of res_xhigh_po (about 0.2 V at 1 uA) drops it to `ng`, which drives the mirror gates. The mirror device then sits at the same V_DS as every output device, so the copies stay accurate with no extra bias branch and no start-up circuit. The PMOS side is the same circuit turned over, fed from an NMOS copy of `iref`.
-
-| Port | Direction | Carries |
-|---|---|---|
-| vdd, vss | supply | |
-| iref | in | 1 uA reference, pin at 0.84 V (tt) |
-| dac_bias | out | sources 0.96 uA into the DAC reference (12 units of 80 nA) |
-| sa_ref | out | vdd - 0.28 V, gate load only |
-| vocm | out | 0.85 V, gate load only |
-| cell_ibp, ota_ibp | out | sink 1 uA each, NMOS cascode |
-| cell_ibn, ota_ibn | out | source 1 uA each, PMOS cascode |
+The bias block turns the 1 uA at `iref` into the block currents and the two reference voltages. Every current comes from one NMOS and one PMOS wide-swing cascode mirror. Each reference branch sets its own cascode gate by a resistor in the diode connection: `iref` drives the NMOS cascode gates, and 35 um of res_xhigh_po (about 0.2 V at 1 uA) drops it to `ng`, which drives the mirror gates. The mirror device then sits at the same V_DS as every output device, so the copies stay accurate with no extra bias branch. The PMOS side is the same circuit turned over, fed from an NMOS copy of `iref`.
 
 The mirror devices are nfet W/L = 8/4 with 16/1 cascodes, and pfet W/L = 40/2 with 40/0.5 cascodes. The PMOS devices are wide because a narrow pfet at 1 uA needs 1.1 V of V_SG at ss_cold, which left the NMOS sink under the PMOS reference in triode (an early cut lost 6 % there).
 
 `sa_ref` is a 0.25 uA drop across 126 um of res_xhigh_po, followed by a PMOS level shift. A dense diode (W/L = 4/4) and a sparse follower (4/1), each in its own n-well tied to its source, add the difference of their V_SG. The resistor drop rises at ss_cold (+15 %) while the V_SG difference falls, so the two parts cancel over the corners. The drop does not depend on vdd. The 0.25 uA sink under the dense diode (M10) has no cascode, because its drain sits only 0.34 V above ground at ss_cold.
 
-The DAC's gate line carries about 80 pF, which 0.96 uA charges in about 30 us, while the receiver already drives the input nodes. A fast charge therefore sits on `dac_bias`: the detector M25 (1/1, gate on `dac_bias`) holds `dac_start` low against a 0.1 uA load (M24) once `dac_bias` is up, and until then the NMOS M26 (2/0.5) charges `dac_bias` from vdd. In normal operation M26's gate is at ground and its source at 0.7 V, so it draws nothing. The DAC's sinks now come up at about 16 us (startup bench, tt, code 1).
-
 `vocm` is a res_xhigh_po divider from vdd (400 um over 158 um, a ratio of 0.283) with 0.4 uA injected at the tap. The divider part moves with vdd and the injected part with the sheet resistance. At ss_cold the supply is low and the resistance high, and at ff_hot the reverse, so we sized the two parts to cancel.
+
+### Start-up
+
+The DAC's gate line carries about 80 pF, which 0.96 uA alone charges in about 50 us, while the receiver already drives the input nodes. A detector, a fast charge and a timer therefore sit on `dac_bias`, and the timer's output `start` runs the DAC's pull-downs.
+
+- The detector M25 is one DAC sink unit (4.8/15) with its gate on `dac_bias`, loaded by M24 (4/8, about 30 nA from `pg`). It holds `dac_start` high until the unit carries 30 nA, which is about 40 mV below the final `dac_bias` at every corner, because detector and sinks are the same device. A 2/2 load was tried first and gave 0.1 uA, which put the trip above the final level and made the DAC overshoot by about 40 % (bias_startup, tt).
+- While `dac_start` is high the NMOS M26 (2/0.5) charges `dac_bias` from vdd. In normal operation its gate sits at about 10 mV and its source at 0.58 V, so it draws nothing.
+- M28 holds the timer node `start_ramp` at ground while `dac_start` is high. After the trip, M27 (4/8, about 30 nA) charges the 0.2 pF MIM capacitor C1, and after about 6 us the inverter M29/M30 takes `start` from vdd to vss. Before the reference current flows, C1 is empty, so `start` follows vdd from the first few hundred millivolts of the ramp.
+
+After start-up only M24's 30 nA flows through the detector, and `start` is held at vss by M30.
+
+### Ports
+
+| Port | Direction | Carries |
+|---|---|---|
+| vdd, vss | supply | |
+| iref | in | 1 uA reference, pin at 0.84 V (tt) |
+| dac_bias | out | sources 0.96 uA into the DAC reference (12 units of 80 nA), pin at 0.58 V (tt) |
+| sa_ref | out | vdd - 0.29 V, gate load only |
+| vocm | out | 0.85 V, gate load only |
+| cell_ibp, ota_ibp | out | sink 1 uA each, NMOS cascode |
+| cell_ibn, ota_ibn | out | source 1 uA each, PMOS cascode |
+| start | out | vdd from the supply ramp until about 6 us after the detector trips, then vss. Gate load only (about 0.8 pF of pull-down gates) |
 
 ## DAC
 
-The DAC has two identical halves of binary-weighted NMOS sinks. Every sink is the same instance, nfet W/L = 6/12 with nf = 2 and 80 nA. Bit k has 2^k of them per half, and the reference has 12, fed with 0.96 uA from `dac_bias`. We repeat one instance instead of scaling W because the model bins and the width term of the threshold shift both use the total width. With scaled widths, bit 0 landed in another bin (-19 % at tt), and in the same bin it was still 1.4 % off at ss_cold.
+The DAC has two identical halves of binary-weighted NMOS sinks. Every sink is the same unit, nfet W/L = 4.8/15 with nf = 2 and 80 nA, drawn as a vector instance: bit k has 2^k units per half (`MSINKP5[31:0]` for bit 5), and the reference `MREF[11:0]` has 12, fed with 0.96 uA from `dac_bias`. We repeat one unit instead of scaling W because the model bins and the width term of the threshold shift both use the total width. With scaled widths, bit 0 landed in another bin (-19 % at tt), and in the same bin it was still 1.4 % off at ss_cold. W = 4.8 keeps the unit inside the 3 to 5 um bin, whose long devices have a lower output conductance than the 5 to 7 um bin of the earlier 6/12 unit, and the area stays at 72 um2.
 
-Each bit has a switch to its pin and a dump switch to vdd, both nfet with 1 um per 40 nA at L = 0.5. The switch gates swing between vss and `dac_bias`, never to vdd. The conducting switch is then a cascode that holds the sink drains at the reference's own level (`yr`, about 0.16 V), so the sinks see the same V_DS whatever the pin voltage, and the dump keeps that level when a bit is off. `dac_bias` is the top of the reference stack: 25 um of res_xhigh_po between it and the sink gate line `nd` sets `yr`. The bit drivers are a vdd inverter followed by two inverters whose PMOS source and n-well are tied to `dac_bias`. They draw no static current.
+Each sink unit has its own switch to its pin and its own dump switch to vdd, both the unit nfet_01v8_lvt W/L = 2/0.5 with nf = 2, so every bit's drain node is held at the same level. The switch gates swing between vss and `dac_bias`, never to vdd. A conducting switch is then a cascode that holds the sink drains at the reference's own level `yr`, set by the 12 switch units `MCAS[11:0]` above the reference sinks, and the dump keeps that level when a bit is off. `yr` is `dac_bias` less the switch's V_GS, and `dac_bias` is the sink gate line `nd` plus the drop across R1 (5 um of res_xhigh_po, 28 mV). Most of `yr` (0.13 to 0.16 V) is the difference of V_GS between the sink and the lvt switch, which moves far less over the corners than a resistor drop: with nfet_01v8 switches and a 20 um R1, `yr` ran from 0.136 V at ss_cold to 0.116 V at ff_hot, the opposite of what the sinks need, and the 0.20 V pin could not be met at ff_hot.
+
+At the lowest pin (0.20 V at code 63, ss_cold, x_i = 0.8) this leaves 72 mV of V_DS - V_dsat on the sinks and 32 mV on the switches. At ff_hot the switch sits at its V_dsat there, and the current is still within 0.3 %, because both devices are in weak inversion and the sink's loss falls with its own V_DS margin.
+
+The bit drivers are a vdd inverter followed by two inverters whose PMOS source and n-well are tied to `dac_bias`. Those PMOS devices are pfet_01v8_lvt (1/0.35). A pfet_01v8 of 1/0.15 has |V_T| = 0.84 V at ss_cold, so with `dac_bias` at 0.63 V it gave 8.5 nA, and bit 5's switch gates took about 10 us to rise after the code changed. The drivers draw no static current.
+
+### Decode
+
+Static CMOS gates on vdd, beside the bit inverters, give the gain core its range and quad-enable signals: `rng_b` is a three-input NOR of d3, d4 and d5 (series PMOS stack), `rng` its inverse, `qen_b` an inverter on d5 of its own, so the bit driver stays unloaded, and `qen` its inverse. All are minimum size and rise in under 2 ns into 60 fF.
+
+| Code | rng | rng_b | qen | qen_b |
+|---|---|---|---|---|
+| 0 to 7 | 0 | 1 | 0 | 1 |
+| 8 to 31 | 1 | 0 | 0 | 1 |
+| 32 to 63 | 1 | 0 | 1 | 0 |
+
+### Pull-down
+
+At power-up the receiver pushes up to 40 nA into an input node before the sinks work. Each pin therefore has a pull-down of four nfet 0.6/20 in series (`MPULLP[3:0]`, `MPULLN[3:0]`) with their gates on `start`. With `start` at vdd they sink 0.7 to 0.9 uA at a 0.6 V pin, so the node never charges up, and with `start` at vss they leak below 0.2 pA at ff_hot. The pin sees only the top device's drain, so the pin capacitance hardly moves. W = 0.42 was not used, because its 8 to 20 um bin fails the model's parameter check at ss (Pclm < 0).
+
+While `start` is high, MBYPASS (nfet 8/0.5) shorts R1, so `dac_bias` follows `nd` during the fast charge and the detector in the bias sees the gate line itself. A 2/0.5 bypass was tried first. Its few kOhm let the charging current lift `dac_bias` above `nd`, and the detector and the fast charge then oscillated during the ramp (bias_startup, tt). The bypass opens with `start`, and `dac_bias` then rises by R1's 28 mV.
+
+While the pull-down is on, an input node sits where its diode from S_A carries about 1 uA, roughly 0.15 V below its working level. After `start` falls it recovers with the node's own time constant (about 11 us for 11 pF at code 1).
+
+### Ports
 
 | Port | Direction | Carries |
 |---|---|---|
 | vdd, vss | supply | |
 | d0..d5 | in | code, CMOS levels, d0 the LSB |
-| dac_bias | in | 0.96 uA from the bias, pin at 0.70 V (tt) |
-| in_p, in_n | in | sink N x 80 nA each |
-
-The sink gate area (72 um2 per unit, 4536 um2 per half) is set by the matching row. It adds roughly 80 pF on `nd`, which only slows the start-up. The pins see only the switch drains, so the capacitance at `in_p` stays near 74 fF. We picked the area for the matching because the cascoded switch decouples it from the pin capacitance.
+| dac_bias | in | 0.96 uA from the bias, pin at 0.58 V (tt) |
+| start | in | from the bias. High: pull-downs on, R1 shorted. At vss in normal operation |
+| in_p, in_n | inout | sink N x 80 nA each, and about 0.8 uA more while `start` is high |
+| rng, rng_b | out | d3 or d4 or d5, and its inverse, vdd levels |
+| qen, qen_b | out | d5 and its inverse, vdd levels |
 
 ## Results
 
-Schematic with junction areas and no wire loads. The DAC benches feed `dac_bias` from an ideal 0.96 uA source.
+All figures are schematic with junction areas and no wire loads. The DAC benches feed `dac_bias` from an ideal 0.96 uA source, and the bias benches load `dac_bias` with the real DAC at code 63. Currents are judged against the current that actually enters `iref`, which is 0.84 % below 1 uA at 0.84 V because the bench source has 100 MOhm. This scales I_A and I_B alike.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -47,22 +83,54 @@ Schematic with junction areas and no wire loads. The DAC benches feed `dac_bias`
 | ota_ibp error (%) | +0.029 | +0.013 | +0.050 | bias_dc |
 | cell_ibn error, pin 0.3 to 0.9 V (%) | +0.000 to +0.019 | -0.062 to -0.045 | +0.039 to +0.061 | bias_dc |
 | ota_ibn error (%) | +0.010 | -0.053 | +0.051 | bias_dc |
-| dac_bias error against 0.96 uA (%) | +0.10 | +0.04 | +0.14 | bias_dc |
-| vdd - sa_ref (V) | 0.2804 | 0.2777 | 0.2793 | bias_dc |
+| dac_bias error against 0.96 uA (%) | +0.11 | +0.05 | +0.15 | bias_dc |
+| dac_bias pin (V) | 0.580 | 0.629 | 0.527 | bias_dc |
+| vdd - sa_ref (V) | 0.2872 | 0.2784 | 0.2907 | bias_dc |
 | vocm (V) | 0.8531 | 0.8535 | 0.8528 | bias_dc |
 | iref pin voltage (V) | 0.836 | 0.914 | 0.755 | bias_dc |
-| bias supply current (uA) | 5.13 | 5.01 | 5.28 | bias_dc |
-| settling after the ramp, outputs within 1 % or 10 mV (us) | 0.6 | 0.6 | 0.5 | bias_startup |
-| DAC code 63 within 1 % after the ramp (us) | 24 | 24 | 24 | bias_startup |
-| DAC error, codes 1, 8, 63, pin 0.25 to 1.2 V (%) | -0.19 to +0.11 | -0.22 to +0.08 | -0.17 to +0.17 | dac_dc |
-| DAC error at pin 0.15 V (%) | -0.79 | -0.87 | -0.82 | dac_dc |
-| in_p capacitance at code 1, pin 0.5 V (fF) | 74 | 78 | 69 | dac_cap |
-| sigma of (I_p - I_n)/(I_p + I_n), code 63, 30 samples, seed 7 (%) | 0.072 | | | dac_mismatch |
+| start after start-up (mV) | 0.001 | 0.000 | 0.080 | bias_dc |
+| bias supply current (uA) | 5.16 | 5.04 | 5.35 | bias_dc |
 
-Errors are taken against the current that actually enters `iref`. The bench source has 100 MOhm, so at 0.84 V that current is 0.84 % below 1 uA. This scales I_A and I_B alike. In the start-up bench vdd and `iref` ramp from zero together over 10 us, with diode loads on the current pins and the real DAC at code 63 on `dac_bias`. The ramp ends at 10 us, and the times above count from there.
+In the start-up bench vdd and `iref` ramp from zero together over 10 us, and times count from the start of the ramp. Three copies of bias and DAC run side by side: one at code 63 with its pins held at 0.6 V and diode loads on the bias outputs, one at code 0 whose held pins carry only the pull-down current, and one at code 1 whose pins drive 4 pF (in_p) and 11 pF (in_n), each with the receiver's 40 nA and 1 GOhm and a pfet_01v8 diode (12.5/2) from an ideal S_A at vdd - 0.28 V. The last three stand for the receiver and the gain core.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| bias outputs within 1 % or 10 mV (us) | 10.6 | 10.6 | 10.5 | bias_startup |
+| start at 5 us, vdd at 0.9, 0.81, 0.99 V (V) | 0.897 | 0.612 | 0.989 | bias_startup |
+| start falls through vdd/2 (us) | 14.9 | 16.5 | 14.4 | bias_startup |
+| DAC current 1 us before that, of its final value (%) | 89 | 90 | 94 | bias_startup |
+| code 63 pin current within 1 % (us) | 15.0 | 19.0 | 14.8 | bias_startup |
+| pull-down current at 10 us, pin at 0.6 V (uA) | 0.79 | 0.68 | 0.85 | bias_startup |
+| pull-down current below 10 nA from (us) | 15.6 | 17.1 | 15.3 | bias_startup |
+| code 0 pin current after start-up, the DAC's off switches (pA) | 48 | 49 | 57 | bias_startup |
+| in_n at code 1 within 10 mV of its level (us) | 42 | 40 | 44 | bias_startup |
+| in_n highest level above its final one (mV) | 0 | 295 (at 6 us) | 0 | bias_startup |
+
+At ss_cold `start` reaches the pull-down's threshold only late in the ramp, so in_n rises to 0.67 V at 6 us before it is pulled back.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| each half against its value at 0.6 V, codes 1, 8, 63, pin 0.20 to 1.3 V (%) | -0.23 to +0.19 | -0.22 to +0.21 | -0.28 to +0.18 | dac_dc |
+| value at 0.6 V against N x 80 nA, codes 1, 8, 63 (%) | +0.061, +0.019, +0.013 | +0.050, +0.008, +0.003 | +0.087, +0.030, +0.023 | dac_dc |
+| sink V_DS - V_dsat at pin 0.20 V, code 63 (mV) | 76 | 72 | 79 | dac_dc |
+| switch V_DS - V_dsat at pin 0.20 V, code 63 (mV) | 16 | 32 | -1 | dac_dc |
+| reference sink V_DS - V_dsat (mV) | 83 | 78 | 89 | dac_dc |
+| yr (V) | 0.143 | 0.131 | 0.156 | dac_dc |
+| in_p capacitance at code 1, pin 0.5 V (fF) | 65 | 68 | 61 | dac_cap |
+| sigma of (I_p - I_n)/(I_p + I_n), code 63, 30 samples, seed 7 (%) | 0.072 | | | dac_mismatch |
+| wrong decode levels, codes 0 to 63 | 0 | 0 | 0 | dac_decode |
+| rng and qen rise into 60 fF (ns) | 1.2 | 1.7 | 0.9 | dac_decode |
+| pull-down on current, pin 0.3, 0.6, 1.3 V (uA) | 0.49, 0.82, 1.03 | 0.44, 0.70, 0.78 | 0.50, 0.88, 1.25 | dac_pulldown |
+| pull-down leakage into a pin at 1.3 V, start at vss (pA) | 0.004 | 0.0001 | 0.19 | dac_pulldown |
+
+The margins come from the drain nodes of every bit and the V_dsat of the bit-0 unit, which stands for all units because they are identical and carry the same current. The leakage is the channel and drain-junction current of the pin-side pull-down device, read with `show` and gmin lowered to 1e-18 S, because the default gmin alone would put 1.3 pA across a 1.3 V junction.
+
+The decks are written for tt. For ss_cold and ff_hot a copy replaces `build/kit/tt.spice` by `build/kit/ss_cold.spice` or `ff_hot.spice` and drops the `.temp` and `vsup` lines, since those headers carry their own, and is run from a folder two levels below the repository (for example `build/ss_cold/`). These headers take res_xhigh_po and MIM capacitance at their high (ss_cold) and low (ff_hot) values, because `build/kit/ss.spice` and `ff.spice` load the nominal resistor and capacitor parameters. The mismatch bench names the PDK library by its absolute path.
 
 ## Open points
 
-The corner runs used our own corner headers with res_xhigh_po and MIM capacitance at their high (ss_cold) and low (ff_hot) values, because `build/kit/ss.spice` and `ff.spice` load the nominal resistor and capacitor parameters. The mismatch bench names the PDK library by its absolute path.
+The yr level rests on the threshold difference between nfet_01v8 and nfet_01v8_lvt. The corners move both together, so a wafer with a slow standard implant and a fast lvt implant (or the reverse) shifts yr by more than the corners show. Those cross corners were not run. The lvt switches' mismatch moves each bit's drain level and is included in the mismatch bench.
+
+With a 100 us supply ramp (tt, run once by hand) the detector trips while vdd is still at 1.3 V, so `start` falls at 73 us with the DAC at 55 % of its current. in_n then stays within 35 mV of its level and settles at 125 us. A timer that also waits for the supply was not tried.
 
 ngspice drops the temperature coefficient of res_xhigh_po. The kit gives about -2.5e-3 per K, so on silicon the resistor parts of the sa_ref drop and of vocm will drift with temperature, by roughly 20 mV and 35 mV at the ends of the range. Those figures are estimates from the coefficient, not runs. The crossings (ss at 1.98 V, ff at 1.62 V) were not run. They move vocm by up to about 0.1 V, because its cancellation relies on the supply and the process moving together.
