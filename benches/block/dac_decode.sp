@@ -32,6 +32,8 @@ tran 1n 12.8u
 let supply = v(vdd)[0]
 let worst = 0
 let wrong = 0
+
+* one level check per code, late in its slot; a code is wrong above 10 % of vdd
 let code = 0
 dowhile code < 64
   let t = (code + 0.95)*200n
@@ -39,6 +41,7 @@ dowhile code < 64
   meas tran vrngb find v(rng_b) at=$&t
   meas tran vqen find v(qen) at=$&t
   meas tran vqenb find v(qen_b) at=$&t
+  * summed distance of the four outputs from their expected rails
   let want_rng = (code >= 8)
   let want_qen = (code >= 32)
   let miss = abs(vrng - want_rng*supply) + abs(vrngb - (1 - want_rng)*supply)
