@@ -11,6 +11,8 @@ set triode {
     xdut.xota.xmn*_2:*  "lower segments of the stacked L=60 sinks, one long device with the top segment"
     xdut.xota.xmn*_3:*  "lower segments of the stacked L=60 sinks, one long device with the top segment"
     xdut.xbias.xm25:*   "DAC fast-charge detector, holds dac_start at ground once dac_bias is up"
+    xdut.xbias.xm2[789]:* "start timer and inverter, logic"
+    xdut.xbias.xm30:*   "start inverter, logic"
     xdut.xdac.*:d?      "bit inverters, logic"
     xdut.xdac.*:db?     "bit inverters, logic"
     xdut.xdac.*:rng_b   "range decode, logic"
