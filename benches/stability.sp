@@ -36,10 +36,11 @@ cw_qen_b qen_b 0 20f
 .nodeset v(sa)={vdd-0.288} v(sa_ref)={vdd-0.288} v(sb)={vdd-0.302}
 + v(in_p)={0.48+1.42*(vdd-1.8)} v(in_n)={0.48+1.42*(vdd-1.8)} v(iref)={0.836-0.44*(vdd-1.8)}
 + v(cell_ibn)={0.55-0.255*(vdd-1.8)} v(cell_ibp)={0.856+1.514*(vdd-1.8)}
-+ v(dac_bias)={0.698-0.41*(vdd-1.8)} v(ota_ibn)={0.738-0.14*(vdd-1.8)}
++ v(dac_bias)={0.579-0.283*(vdd-1.8)} v(ota_ibn)={0.738-0.14*(vdd-1.8)}
 + v(ota_ibp)={0.859+1.53*(vdd-1.8)}
 .nodeset v(xreg.x)={0.828+1.48*(vdd-1.8)} v(xreg.ys)={0.828+1.48*(vdd-1.8)}
 + v(xreg.cg)={0.51+1.4*(vdd-1.8)}
+.nodeset v(xdac.nd)={0.544-0.256*(vdd-1.8)} v(xdac.yr)={0.142+0.069*(vdd-1.8)}
 
 * Middlebrook double injection at each break: zero sources measure the return (r)
 * and forward (f) currents, vz injects a voltage and iz a current, all zero at DC
