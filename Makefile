@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.sp
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
 
-.PHONY: all packages netlist kit layout layout-plot test channel signoff clean $(BENCHES:%=bench-%)
+.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings clean $(BENCHES:%=bench-%)
 
 all: netlist kit layout
 
@@ -81,8 +81,13 @@ $(BENCHES:%=bench-%): bench-%: netlist
 channel: packages netlist
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
-signoff: netlist
+signoff: all
 	signoff run $(CONFIG)
+
+# the channel's short benches at the crossings of supply, temperature, process and
+# passives, outside CI
+crossings: all
+	signoff run benches/crossings.toml
 
 clean:
 	rm -rf build
