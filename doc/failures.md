@@ -121,3 +121,55 @@ The first cut's 1 um and 0.5 um wide NMOS sinks under a 2 um diode carried 17 % 
 Cause: the kit's threshold depends on the device's width, so narrow copies of a wider diode do not mirror in their width ratio (the same trap as the DAC's bit 0).
 
 Fix: every NMOS source of the regulator is a copy of one 4/4 um unit. The tail's margin is now 137 mV at ss_cold (`sa_regulator_dc.sp`).
+
+## DAC switch out of saturation at a 0.20 V pin
+
+With nfet_01v8 switches and the sink drains set by the drop across the reference resistor R1, the conducting switch had 2 mV of V_DS - V_dsat at a 0.20 V pin at ss_cold, and the sink drain level `yr` fell from 0.136 V (ss_cold) to 0.116 V (ff_hot), the wrong way (`dac_dc.sp`, schematic).
+
+Cause: R1's drop moves with the resistor corner, not with the devices' thresholds.
+
+Fix: every sink is a 4.8/15 unit and every switch and dump an nfet_01v8_lvt 2/0.5 unit, and R1 is short, so `yr` comes mostly from the V_GS difference of sink and lvt switch, which tracks the corners. The switch has 32 mV at ss_cold and each half stays within 0.3 % of its 0.6 V value from 0.20 to 1.3 V at every corner. At ff_hot the switch has -1 mV at a 0.20 V pin, which does not occur there (the pin sits at 0.7 V or more), and the current still holds.
+
+## DAC switch gates charged slowly at ss_cold
+
+The pfet_01v8 1/0.15 drivers of the switch gates have |V_T| = 0.84 V at ss_cold but only the 0.63 V of `dac_bias` to work with, so bit 5's gates charged at 8.5 nA and took about 10 us after a code change (`bias_startup.sp`, ss_cold). Fix: pfet_01v8_lvt 1/0.35 drivers, which give 1.3 uA.
+
+## DAC overshoot and detector oscillation at start-up
+
+A 2/2 load on the fast-charge detector gave 0.1 uA instead of 50 nA, so the detector tripped above the final level and the DAC overshot by about 40 % (tt). With a 2/0.5 bypass of R1 the charging current lifted `dac_bias` above the gate line, and the detector and the fast charge oscillated (tt). Fix: a 4/8 load (about 30 nA) and an 8/0.5 bypass (`bias_startup.sp`).
+
+## Pull-down device outside the model's checked range
+
+A 0.42 to 0.55 um wide nfet_01v8 of L = 8 to 20 um fails the model's parameter check at ss (Pclm < 0). The pull-down units are 0.6/20.
+
+## Start-up pull-down ends before a slow supply ramp
+
+With a 100 us supply ramp (tt, run of `bias_startup.sp` with the ramp edited), `start` falls at 73 us, when the DAC carries 55 % of its current, and in_n stays within 35 mV of its level and settles at 125 us. Open: the startup row ramps the supply in 10 us, and a slower ramp is not in the specification. The timer counts from the detector, not from the supply reaching its level.
+
+## Mismatch samples voided by source stepping
+
+With the revision-3 leaves, every operating point of the channel missed Newton from the benches' node sets and fell back to source stepping, and in 2 or 3 of the 30 offset samples the stepping drove a res_xhigh_po body term into overflow, which voids the run (`signoff sim ... offset --samples 30`, tt, extracted core).
+
+Cause: the node sets held only the OTA's first cut levels (0.7 V on its first stage, which is 0.46 V at ss_cold and 0.97 V at ff_hot), and none of the S_A regulator's, the bias block's or the DAC's nodes. The regulator's amplifier output alone decides whether Newton converges.
+
+Fix: node sets on the bias lines, S_A, S_B, the input nodes, the regulator's amplifier and the DAC's gate line, each a straight line in vdd through the three corners' working points. Every operating point of the benches now converges without source stepping, at every corner and in every sample.
+
+## Headroom bench voided at ss_cold
+
+At ss_cold the headroom bench's operating points at x_i = +-0.8 went to source stepping, which overflowed a res_xhigh_po term, and at codes 7 and 31 the stepping failed outright, so the row had no figure (`signoff sim ... headroom --corner ss_cold`). A DC sweep of x_i needed source stepping at every point as well.
+
+Cause: Newton does not converge from the node sets for the whole channel away from x_i = 0 under the HSPICE-compatible mode.
+
+Fix: the bench runs one transient per code, with x_i held for 100 us at each input and ramped between them, and reads the margins at the end of each hold. It also takes the magnitude of V_DS, because Magic's extraction may swap a device's drain and source, which ngspice then runs in reverse mode with a negative V_DS.
+
+## Stale device cells in the layout build
+
+After a size change the drawn core failed DRC and LVS with hundreds of errors, and it still failed after the change was reverted.
+
+Cause: Magic writes each generated device into its own cell in `build/layout`, and a later run loaded the old cells instead of drawing them anew.
+
+Fix: the layout rule deletes the device cells and the GDS before Magic runs.
+
+## Layout rules met on the way
+
+Setting Magic's units to microns for the whole script made the kit's via generator misread its box size, so it refused every via1 ("Via1 width must be at least 0.26um"); the script switches to microns only while it measures. A single n-tap at the foot of a 17.69 um unit left its top more than 15 um away (LU.3, LU.2), so each row has a second tap above the gate contacts, and the quad's 35.5 um large devices get a vertical tap on each side, whose contacts end 0.5 um short of the horizontal taps to keep licon.2.
