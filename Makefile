@@ -74,11 +74,11 @@ test: packages
 	tclsh tests/all.tcl
 
 # one bench at the typical corner while designing
-$(BENCHES:%=bench-%): bench-%: netlist
+$(BENCHES:%=bench-%): bench-%: all
 	signoff sim $(CONFIG) $* --corner tt
 
 # the whole channel at the typical corner, every bench
-channel: packages netlist
+channel: packages all
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 signoff: all

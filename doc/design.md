@@ -1,39 +1,51 @@
 # Design notes
 
-## Gain cell sizing
+## Gain core
 
-The quad's ratio c was chosen first, at 1/4, and the density factor k of the quad's small device was then swept at code 63 on the gain cell's own bench (`benches/block/gain_cell_dc.sp`, schematic, tt, ideal neighbours). The sweep and the choice of k = 0.9 are recorded in `doc/blocks/gain_cell.md`. The kit's pfet_01v8 does not follow the EKV shape that the plan assumed, so the EKV null (k = 4) is far from the best k. The input and output pairs are W/L = 141.5/2.83 (400 um2 each), which holds offset and code-1 bandwidth together: 0.84 % offset sigma at tt and 81 kHz at ff_hot on the whole channel (`signoff run signoff/torus_vga.toml`, schematic). Note that the offset figure moves with any change of the netlist, because the fixed seeds are drawn in device order: the same gain cell gave 0.86 % and 0.71 % in earlier runs with other bias netlists.
+The gain of a translinear cell is the ratio of its input side's dV_SG/d ln I to its output pair's, and the kit's pfet_01v8 holds that slope within a few percent only from 10 to 100 nA per square. The first cut ran one input pair over 1.6 to 100 nA per square and missed the gain rows at codes 1 and 8 by 31 % and 12 %. Revision 3 keeps every loop device in the band. One input unit per side runs alone below code 8 and all eight from code 8, the quad is bypassed below code 32, and three of the eight output units drop out when the quad comes on. Every loop device is one unit, W/L = 17.69/2.83 um, so the model's binning treats them alike. The sizes, the k sweep, the two output-density schemes and the bandwidth of a gate-switched against a drain-switched segment are in `doc/blocks/gain_core.md`, and the drawn floorplan in `doc/blocks/gain_core_layout.md`.
+
+The I_B source in `sa_regulator` holds its reference device's drain at S_A's level, which is where the gain core puts S_B at every code, so I_B tracks the bias current within 0.25 % (`doc/blocks/sa_regulator.md`). At power-up the bias block's `start` output holds a pull-down of about 1 uA on each input node until the DAC sinks its current, which keeps the receiver's current from charging the input nodes (`doc/blocks/bias_dac.md`). Start-up at code 1 now settles in 23 to 27 us against 116 to 199 us in the first cut.
 
 ## Headroom at the corners
 
-The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1 and 63 and x_i = -0.8, 0 and +0.8. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks, the DAC's bit inverters). Its tt run gates in CI. The two extremes were run by hand with `signoff sim signoff/torus_vga.toml headroom --corner CORNER` on the schematic:
+The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1, 7, 8, 31, 32 and 63 and x_i = 0 and +-0.8, and gates at every corner. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks, the DAC's bit inverters and decode, the bias block's start timer, the gain core's switches). From `signoff run signoff/torus_vga.toml` (extracted gain core, other leaves schematic):
 
 | Corner | Smallest margin (mV) | Device | Where |
 |---|---|---|---|
-| tt | 69.5 | gain cell I_B tail (Mib) | code 1, x_i = -0.8 |
-| ss_cold | 4.5 | DAC switch (M192) | code 63, x_i = -0.8 |
-| ff_hot | 64.8 | gain cell I_B tail (Mib) | code 1, x_i = -0.8 |
+| tt | 80.2 | DAC unit sink | code 63, x_i = -0.8 |
+| ss_cold | 16.4 | bias block PMOS reference sink M7 | every code |
+| ff_hot | 86.6 | DAC reference unit | code 1 |
 
-The first ss_cold run gave -21 mV on the bias block's sa_ref cascode, which was then removed (see `doc/failures.md`). The DAC switch at ss_cold has only 4.5 mV because the input node falls to about 0.2 V at code 63 and x_i = -0.8.
+The input node at ss_cold falls to 0.20 V at code 63 and to 0.21 V at code 7 with x_i = 0.8. The DAC's unit sinks and lvt switches hold there, and the switch is no longer the smallest margin.
 
 ## Code steps and the S_A regulator
 
-The step bench (`benches/step.sp`) steps the code from 1 to 63 at 100 us and back at 400 us, with 10 ns edges on the bits through 1 kOhm, at x_i = 0.5 of code 1. It prints the time until both outputs stay within 10 mV of their value at the end of the step, and the largest move of S_A from its final value. The project's own rows `code_step_up` and `code_step_down` hold the settling to the start-up row's 100 us at every corner. The S_A move is printed and recorded, and no row gates it.
+The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, from 7 to 8 and back and from 31 to 32 and back, with 10 ns edges on the bits through 1 kOhm, at x_i = 0.5, and holds each code for 200 us. It prints the time until both outputs stay within 10 mV of their value at the end of the step, and counts a step whose outputs still drift by more than 2 mV over its last 20 us as unsettled. The slowest step at every corner is the fall from 63 to 1, the S_A regulator's load step, at 18.8 to 20.1 us. S_A dips by 312 to 330 mV on the rise from 1 to 63, when the quad's tails start, and recovers within the step's settling.
 
-| Corner | 1 to 63 (us) | 63 to 1 (us) | S_A move, up (mV) | S_A move, down (mV) |
+## Crossings
+
+`make crossings` runs the channel's short benches (gain, linearity, bandwidth, stability, start-up, headroom) on the same netlists at four crossings of the specification's ranges, with the locked rows' limits copied into `benches/crossings.toml`. Every row was met in its run (`signoff run benches/crossings.toml`, extracted gain core, other leaves schematic):
+
+| Row | ss, 1.98 V, -10 C, R and C high | ff, 1.62 V, 70 C, R and C low | ss, 1.62 V, -10 C, R and C low | ff, 1.98 V, 70 C, R and C high |
 |---|---|---|---|---|
-| tt | 2.2 | 14.0 | 78 | 82 |
-| ss_cold | 3.4 | 15.1 | 43 | 79 |
-| ff_hot | 1.8 | 14.0 | 118 | 85 |
+| Gain, code 1 | 0.983 | 1.004 | 0.990 | 1.002 |
+| Gain, code 8 | 0.993 | 1.012 | 0.995 | 1.012 |
+| Gain, code 63 | 0.991 | 1.001 | 1.000 | 0.998 |
+| Peak error, code 63 (% FS) | 0.53 | 0.14 | 0.15 | 0.10 |
+| Code-1 bandwidth (kHz) | 77.5 | 70.8 | 78.5 | 70.0 |
+| Differential phase margin (deg) | 93 | 70 | 73 | 95 |
+| Common-mode phase margin (deg) | 82 | 81 | 76 | 87 |
+| Start-up (us) | 25.6 | 23.6 | 28.9 | 26.8 |
+| Smallest headroom (mV) | 75.9 | 84.6 | 63.3 | 95.3 |
+| I_B/I_A against nominal (%) | 0.10 | 0.05 | 0.14 | 0.13 |
 
-The fall to code 1 is the S_A regulator's load step at code 1 (its load falls 63 times). The outputs settle within 15 us of it at every corner. The S_A waveform itself was not inspected for ringing, and its loop gain is shown by the stability bench.
+The crossing of lvt against standard thresholds, on which the DAC's sink drain level depends, is not a corner of the kit's models and was not run.
 
 ## Simulation notes
 
-- A DC sweep of x_i needs homotopy at every point under the HSPICE-compatible mode that sign-off runs ngspice in, and took minutes. The linearity and quad benches therefore drive x_i with a slow triangle (0 to 0.8 in 2 ms, down to -0.8 and back) in a transient. Its lag at code 63 is about 0.03 % of full scale, taken from the difference between the rising and the falling halves.
-- gmin = 1e-15 made every DC point fall back to gmin stepping. The default gmin is kept.
-- gmin stepping drives the floating nodes around res_xhigh_po (the OTA's common-mode sense, R_f, the nulling resistors) so far that the resistor model's voltage term overflows ("out of range for ^"), which voids the run even where the stepping then converges. Sign-off therefore runs with `gminsteps=0`, so an operating point that Newton misses goes straight to source stepping, a ramp of the supplies.
-- A 1 TOhm shunt from every node (`rshunt`) was tried first and removed. It gave the common-mode sense node a false solution at -6e8 V, because the model's resistance grows with the voltage across it.
-- Node sets of the OTA's working point (0.85 V at its inputs, outputs and common-mode sense, 0.7 V at its first stage) are in every deck. Without them one operating point converged to a state with the first stage below ground and both outputs at VDD, which then held through a whole transient. The step bench checks the output common mode against vocm, and the headroom bench fails on any margin over 5 V, so such a state fails rather than passing.
-- The nulling resistors are res_high_po, whose model is linear, for the same reason.
-- The headroom bench fails on any error that ngspice prints, as sign-off does for decks. It solves x_i = 0 first at each code and then -0.8 and +0.8, because the order -0.8, 0, +0.8 hit the res_xhigh_po overflow during source stepping at ss_cold.
+- Every operating point of the channel must converge by Newton from the benches' node sets (`benches/channel.spice`), because source stepping can drive res_xhigh_po's voltage term into overflow, which voids the run. The node sets cover the bias lines, S_A, S_B, the input nodes, the S_A regulator's amplifier, the DAC's gate line and the OTA's first stage, each as a straight line in vdd through the three corners' working points, and no operating point of the benches now falls back to source stepping.
+- Away from x_i = 0 Newton still does not converge from those node sets, and a DC sweep of x_i needs source stepping at every point. The linearity and quad benches therefore drive x_i with a slow triangle in a transient, and the headroom bench holds x_i for 100 us at each input in a transient and reads the margins at the end of each hold. The triangle's lag at code 63 is about 0.03 % of full scale, taken from the difference between its rising and falling halves.
+- Sign-off runs with `gminsteps=0`, because gmin stepping drives the nodes around res_xhigh_po far enough to overflow its model.
+- The extracted gain core may have a device's drain and source swapped, which ngspice runs in reverse mode with a negative V_DS. The headroom bench takes the magnitude.
+- ngspice cannot address a vector instance such as `xmunit[3]` in `@m...[vds]`, so the headroom bench reads a copy of the netlist with the brackets taken out of instance names, and the I_B/I_A figure is taken there from the DAC's unit switches.
+- The offset figure moves with any change of the netlist, because the fixed seeds are drawn in device order. Over 100 seeds the channel's offset sigma at code 63 is about 0.80 % (a review run), and 30-seed sets range from 0.60 to 0.91 %, so the row's 0.82 % has little margin.
