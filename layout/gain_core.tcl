@@ -241,6 +241,26 @@ proc column_tap {x y1 y2} {
     rect li [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
+# A matched row of units between two dummies tied to the well, centred on x = 0;
+# returns the row's left edge
+proc unit_row {block y0 well order} {
+    global unit_pitch unit_gap unit_nets
+    set slots [concat dummy $order dummy]
+    set x0 [expr {-([llength $slots] * $unit_pitch - $unit_gap) / 2}]
+    set k 0
+    foreach name $slots {
+        set d [place unit [expr {$x0 + $k * $unit_pitch}] $y0]
+        if {$name eq "dummy"} {
+            wire $d $block [list $well $well] dummy {0 1}
+        } else {
+            lassign $unit_nets($name) drain gate source
+            wire $d $block [list $drain $source] $gate {1}
+        }
+        incr k
+    }
+    return $x0
+}
+
 # Build the device cells
 
 set top gain_core
@@ -393,20 +413,7 @@ set input_sd {sa in_p in_n {replica_p replica_n} {gate_p gate_n} {rgate_p rgate_
 set input_gate {{in_p in_n} gate_p gate_n {rgate_p rgate_n} rng qen}
 set y0 [next_base mirrors $unit_w $input_sd]
 block input $y0 $unit_w $input_sd $input_gate
-set slots [concat dummy $input_order dummy]
-set count [llength $slots]
-set x0 [expr {-($count * $unit_pitch - $unit_gap) / 2}]
-set k 0
-foreach name $slots {
-    set d [place unit [expr {$x0 + $k * $unit_pitch}] $y0]
-    if {$name eq "dummy"} {
-        wire $d input {sa sa} dummy {0 1}
-    } else {
-        lassign $unit_nets($name) drain gate source
-        wire $d input [list $drain $source] $gate {1}
-    }
-    incr k
-}
+set x0 [unit_row input $y0 sa $input_order]
 set switch_y [expr {$y0 + $unit_w - $switch_w}]
 set row_edge [expr {-$x0}]
 foreach side {p n} sign {-1 1} {
@@ -506,20 +513,7 @@ set output_sd {sb i_p i_n segment_p segment_n}
 set output_gate {h_p h_n}
 set y0 [next_base switches $unit_w $output_sd]
 block output $y0 $unit_w $output_sd $output_gate
-set slots [concat dummy $output_order dummy]
-set count [llength $slots]
-set x0 [expr {-($count * $unit_pitch - $unit_gap) / 2}]
-set k 0
-foreach name $slots {
-    set d [place unit [expr {$x0 + $k * $unit_pitch}] $y0]
-    if {$name eq "dummy"} {
-        wire $d output {sb sb} dummy {0 1}
-    } else {
-        lassign $unit_nets($name) drain gate source
-        wire $d output [list $drain $source] $gate {1}
-    }
-    incr k
-}
+set x0 [unit_row output $y0 sb $output_order]
 well n sb $x0 [expr {-$x0}] output
 
 # Risers: vertical metal3 in a channel on each side, one lane per net,
