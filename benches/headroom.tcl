@@ -26,11 +26,13 @@ switch -- [lindex $argv 0] {
         set codes {1 7 8 31 32 63}
         set inputs {0 -0.8 0.8}
         set watched {xdut.*}
+        set ratio_codes {1 8 63}
     }
     swing {
         set codes {63}
         set inputs {0 -1 1}
         set watched {xdut.xota.xm6* xdut.xota.xm7[pn]*}
+        set ratio_codes {}
     }
     default {
         puts stderr "usage: headroom.tcl channel|swing"
@@ -178,6 +180,8 @@ foreach code $codes {
     }
     puts $deck "tran 1u ${finish}u 0 1u"
     puts $deck "linearize"
+    # An extracted device may have drain and source swapped, which ngspice runs in
+    # reverse mode with a negative V_DS, so the deck takes the magnitude.
     set index 0
     foreach input $inputs {
         incr index [expr {$index == 0 ? 99 : 200}]
@@ -193,9 +197,6 @@ foreach code $codes {
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
-
-# An extracted device may have drain and source swapped, which ngspice runs in
-# reverse mode with a negative V_DS, so the deck takes the magnitude.
 
 # run and read, one thread and the same compatibility mode as the decks
 cd $env(SIGNOFF_DIR)
@@ -259,9 +260,9 @@ puts [format "margin_mv = %.1f" [expr {1000.0 * $value}]]
 
 # I_A is the sum of the DAC's switch currents and I_B the I_B tail's, both at
 # x_i = 0. Their ratio over nominal (1 uA over N x 160 nA) must hold within 0.5 %.
-if {[lindex $argv 0] eq "channel"} {
+if {[llength $ratio_codes] > 0} {
     set error 0.0
-    foreach code {1 8 63} {
+    foreach code $ratio_codes {
         if {![dict exists $supplied "a $code"] || ![dict exists $supplied "b $code"]} {
             fail "no DAC switch or I_B tail current read at code $code"
         }
