@@ -11,8 +11,10 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.sp
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
+LOGIC_BENCHES := logic flow
 
-.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings clean $(BENCHES:%=bench-%)
+.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings flow clean \
+	$(BENCHES:%=bench-%) $(LOGIC_BENCHES:%=bench-%)
 
 all: netlist kit layout
 
@@ -76,6 +78,14 @@ test: packages
 # one bench at the typical corner while designing
 $(BENCHES:%=bench-%): bench-%: all
 	signoff sim $(CONFIG) $* --corner tt
+
+# the gain-code register's benches need no netlist
+$(LOGIC_BENCHES:%=bench-%): bench-%:
+	signoff sim $(CONFIG) $* --corner tt
+
+# gain_code through the OpenROAD flow into build/flow, with its slack and violations
+flow:
+	tclsh flow/gain_code.tcl
 
 # the whole channel at the typical corner, every bench
 channel: packages all
