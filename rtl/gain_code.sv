@@ -3,6 +3,8 @@
 // holds it until the next load. Code 0 would leave I_A at zero and the gain
 // cell undefined, so it is stored as 1, and reset sets the lowest gain, code 63.
 
+`timescale 1ns / 1ps
+
 module gain_code (
     input  logic       clk,
     input  logic       rst_n,
