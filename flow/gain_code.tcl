@@ -22,6 +22,9 @@ foreach tool {make openroad yosys klayout} {
         fail "missing tool $tool"
     }
 }
+if {![file exists [file join $::env(FLOW_HOME) Makefile]]} {
+    fail "no OpenROAD flow in $::env(FLOW_HOME)"
+}
 if {![file exists rtl/gain_code.sv] || ![file exists flow/config.mk]} {
     fail "run from the project's root"
 }
