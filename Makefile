@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.sp
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
 
-.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings clean $(BENCHES:%=bench-%)
+.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings model-parameters clean $(BENCHES:%=bench-%)
 
 all: netlist kit layout
 
@@ -88,6 +88,16 @@ signoff: all
 # passives, outside CI
 crossings: all
 	signoff run benches/crossings.toml
+
+# The committed tt parameter file of the channel model is the model bench's fit at tt.
+# The bench then fails its own comparison with the old file, so its status is not
+# taken here; the copy fails if the fit did not finish.
+MODEL_RUN := build/signoff/torus_vga.sim.model/spec/model/tt
+model-parameters: all
+	rm -rf $(MODEL_RUN)
+	-signoff sim $(CONFIG) model --corner tt
+	cp $(MODEL_RUN)/fitted/torus_vga_parameters.svh model/tt/torus_vga_parameters.svh
+	signoff sim $(CONFIG) model --corner tt
 
 clean:
 	rm -rf build

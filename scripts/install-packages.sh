@@ -13,6 +13,6 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools of the machine image that no registry serves
-for tool in ngspice xschem magic netgen klayout signoff tclsh; do
+for tool in ngspice xschem magic netgen klayout signoff tclsh iverilog vvp verilator; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done

@@ -1,0 +1,203 @@
+#!/usr/bin/env tclsh
+# Model bench: fit torus_vga_model to the channel's transistor runs and compare at code 63
+
+set root [pwd]
+source [file join $root measure measure.tcl]
+source [file join $root measure fit.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+foreach tool {ngspice iverilog vvp verilator} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not installed"
+    }
+}
+set work $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# transistor runs
+#
+# Offset, output common mode and gain at one code of each range, the bandwidth at
+# code 1 and the linearity triangle at code 63, all on the netlist signoff gives.
+set codes {1 8 63}
+set deck [list "* torus-vga model fit runs"]
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice torus_vga.spice]] {
+    lappend deck ".include $path"
+}
+foreach part {fixture code channel} {
+    lappend deck ".include [file join $root benches $part.spice]"
+}
+lappend deck {.param code=1} {vsupply vdd_src 0 {vdd}} \
+    {vxi xi_ctl 0 dc 0 ac 1 pwl(0 0 2m 0.8 6m -0.8 8m 0)} .control {set filetype=ascii}
+foreach code $codes {
+    lappend deck "alterparam code = $code" reset op \
+        {let rf = (v(replica_a) - v(replica_b))/0.4u} \
+        {set resistance = "$&rf"} \
+        {let offset = (v(out_p) - v(out_n))/(rf*1u)} \
+        {let middle = (v(out_p) + v(out_n))/2} \
+        "echo \"resistance_code$code = \$&rf\"" \
+        "echo \"offset_code$code = \$&offset\"" \
+        "echo \"common_mode_code$code = \$&middle\"" \
+        {ac lin 1 100 100} \
+        {let ratio = abs(v(out_p) - v(out_n))/($resistance*1u)} \
+        "echo \"ratio_code$code = \$&ratio\""
+}
+lappend deck {alterparam code = 1} reset {ac dec 40 100 10meg} \
+    {let magnitude = abs(v(out_p) - v(out_n))} \
+    {let target = magnitude[0]/sqrt(2)} \
+    {meas ac f3db when magnitude=$&target fall=1} \
+    {echo "f3db_hz = $&f3db"}
+lappend deck {alterparam code = 63} reset {save v(xi_ctl) v(out_p) v(out_n) v(replica_a) v(replica_b)} \
+    {tran 10u 8m 0 10u} \
+    {let rf = (v(replica_a) - v(replica_b))/0.4u} \
+    {let xi = v(xi_ctl)} \
+    {let xo = (v(out_p) - v(out_n))/(rf*1u)} \
+    {write linearity.raw xi xo} .endc .end
+write_file [file join $work model.sp] "[join $deck \n]\n"
+
+# one thread and the decks' compatibility mode
+cd $work
+write_file .spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+file delete -force linearity.raw
+if {[catch {exec ngspice -b model.sp 2>model.err} output]} {
+    fail "ngspice failed: [string range $output end-2000 end]"
+}
+write_file model.log $output
+foreach line [split "[read_file model.err]\n$output" \n] {
+    if {[regexp -nocase {error|singular|no such vector|failed} $line]} {
+        fail "ngspice: $line"
+    }
+}
+
+set names {f3db_hz}
+foreach code $codes {
+    lappend names resistance_code$code offset_code$code common_mode_code$code ratio_code$code
+}
+if {[catch {fit::figures $output $names} figures]} {
+    fail $figures
+}
+if {[catch {fit::curve linearity.raw} curve]} {
+    fail $curve
+}
+lassign $curve inputs outputs
+
+# fit
+set parameters [dict create \
+    RESISTANCE [dict get $figures resistance_code63] \
+    COMMON_MODE [dict get $figures common_mode_code63] \
+    GAIN_LOW [dict get $figures ratio_code1] \
+    GAIN_MIDDLE [dict get $figures ratio_code8] \
+    GAIN_HIGH [dict get $figures ratio_code63] \
+    OFFSET_LOW [dict get $figures offset_code1] \
+    OFFSET_MIDDLE [dict get $figures offset_code8] \
+    OFFSET_HIGH [dict get $figures offset_code63] \
+    POLE_HZ [dict get $figures f3db_hz]]
+set residual [fit::residual $inputs $outputs [dict get $parameters GAIN_HIGH] [dict get $parameters OFFSET_HIGH]]
+if {[catch {fit::series $inputs $residual} series]} {
+    fail $series
+}
+dict set parameters ERROR_SQUARE [dict get $series square]
+dict set parameters ERROR_CUBE [dict get $series cube]
+file mkdir fitted
+write_file [file join fitted torus_vga_parameters.svh] [fit::header $parameters $corner benches/model.tcl]
+dict for {name value} $parameters {
+    puts [format "%-13s %.6g" $name $value]
+}
+
+# model runs
+#
+# The same triangle in Icarus and in Verilator, and code 0 against code 1. The
+# output is read back through R_f of the parameter file, as the deck reads it.
+proc model_curve {simulator folder} {
+    global root
+    set sources [list [file join $root model torus_vga_model.sv] [file join $root benches model sweep_tb.sv]]
+    switch -- $simulator {
+        icarus {
+            exec iverilog -g2012 -Wall -I $folder -o sweep.vvp {*}$sources 2>@1
+            set text [exec vvp -n sweep.vvp]
+        }
+        verilator {
+            file delete -force verilated
+            exec verilator --binary --timing -Wall -j 1 -I$folder --Mdir verilated \
+                --top-module sweep_tb -o sweep {*}$sources >verilator.log 2>@1
+            set text [exec [file join verilated sweep]]
+        }
+    }
+    set resistance ""
+    foreach line [split [read_file [file join $folder torus_vga_parameters.svh]] \n] {
+        regexp {^localparam real RESISTANCE = (\S+);$} $line -> resistance
+    }
+    if {![string is double -strict $resistance] || !($resistance > 0)} {
+        error "no resistance in $folder"
+    }
+
+    set inputs {}
+    set outputs {}
+    set levels [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^sample (\S+) (\S+) (\S+) (\S+)$} $line -> time input plus minus]} {
+            lappend inputs [expr {double($input)}]
+            lappend outputs [expr {($plus - $minus) / ($resistance * 1e-6)}]
+        } elseif {[regexp {^code (\d+) (\S+) (\S+)$} $line -> code plus minus]} {
+            dict set levels $code [list $plus $minus]
+        }
+    }
+    if {[llength $inputs] != 801 || [dict size $levels] != 2} {
+        error "$simulator printed [llength $inputs] samples and [dict size $levels] code levels"
+    }
+    return [list $inputs $outputs $levels]
+}
+
+set transistors [fit::peak_error $inputs $outputs]
+set peaks [dict create]
+foreach simulator {icarus verilator} {
+    if {[catch {model_curve $simulator [file join $work fitted]} result]} {
+        fail "$simulator: $result"
+    }
+    lassign $result model_inputs model_outputs levels
+    foreach plus_minus [dict get $levels 0] reference [dict get $levels 1] {
+        if {abs($plus_minus - $reference) > 1e-9} {
+            fail "$simulator: code 0 gives [dict get $levels 0], code 1 gives [dict get $levels 1]"
+        }
+    }
+    dict set peaks $simulator [fit::peak_error $model_inputs $model_outputs]
+    write_file $simulator.curve [join [lmap x $model_inputs y $model_outputs {list $x $y}] \n]
+}
+if {abs([dict get $peaks icarus] - [dict get $peaks verilator]) > 1e-4} {
+    fail "Icarus and Verilator differ: $peaks"
+}
+set delta [fit::agreement [dict get $peaks icarus] $transistors]
+puts [format "transistor_peak_error_pct = %.4f" $transistors]
+puts [format "model_peak_error_pct = %.4f" [dict get $peaks icarus]]
+puts [format "delta_pp = %.4f" $delta]
+
+# the committed parameter file is the fit at tt, so it must agree here too
+if {$corner eq "tt"} {
+    if {[catch {model_curve icarus [file join $root model tt]} result]} {
+        fail "committed parameters: $result"
+    }
+    lassign $result model_inputs model_outputs
+    set committed [fit::peak_error $model_inputs $model_outputs]
+    puts [format "committed_delta_pp = %.4f" [fit::agreement $committed $transistors]]
+}

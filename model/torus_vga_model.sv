@@ -1,0 +1,77 @@
+// torus-vga real-number channel model
+//
+// The channel copies the normalized input x_i = i_in / I_A onto an output pair at
+// I_B = 1 uA, so its current gain is I_B/I_A with I_A = N x 160 nA. The model
+// takes that law with a gain factor for each of the core's three code ranges, a
+// two-term power series for the error at large x_i, the output offset and one
+// pole, all fitted to transistor runs at one corner (torus_vga_parameters.svh).
+// The differential output is x_o R_f I_B around the output common mode.
+`timescale 1ns / 1ps
+
+module torus_vga_model (
+    input  logic [5:0] code,
+    input  real        i_in,
+    output real        out_p,
+    output real        out_n
+);
+
+    `include "torus_vga_parameters.svh"
+
+    localparam real UNIT_CURRENT = 160.0e-9;
+    localparam real OUTPUT_CURRENT = 1.0e-6;
+    localparam real PI = 3.141592653589793;
+
+    // The pole is stepped every 10 ns, well under its time constant of about 2 us.
+    localparam real STEP_NS = 10.0;
+
+    real x_target;
+    real x_o;
+    real weight;
+
+    // static transfer, limited at full scale where one output device is off
+    function automatic real transfer(input logic [5:0] setting, input real current);
+        int  steps;
+        real x_i;
+        real gain;
+        real offset;
+        real x_static;
+
+        // code 0 would leave I_A at zero, so it runs as code 1, as gain_code loads it
+        steps = (setting == 6'd0) ? 1 : int'(setting);
+        if (steps < 8) begin
+            gain = GAIN_LOW;
+            offset = OFFSET_LOW;
+        end else if (steps < 32) begin
+            gain = GAIN_MIDDLE;
+            offset = OFFSET_MIDDLE;
+        end else begin
+            gain = GAIN_HIGH;
+            offset = OFFSET_HIGH;
+        end
+
+        x_i = current / (steps * UNIT_CURRENT);
+        x_static = offset + gain * x_i + ERROR_SQUARE * x_i * x_i + ERROR_CUBE * x_i * x_i * x_i;
+        if (x_static > 1.0) begin
+            x_static = 1.0;
+        end else if (x_static < -1.0) begin
+            x_static = -1.0;
+        end
+        return x_static;
+    endfunction
+
+    assign x_target = transfer(code, i_in);
+
+    // one pole
+    initial begin
+        weight = 1.0 - $exp(-2.0 * PI * POLE_HZ * STEP_NS * 1.0e-9);
+        x_o = 0.0;
+        forever begin
+            #(STEP_NS);
+            x_o = x_o + weight * (x_target - x_o);
+        end
+    end
+
+    assign out_p = COMMON_MODE + 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o;
+    assign out_n = COMMON_MODE - 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o;
+
+endmodule
