@@ -2,7 +2,7 @@
 
 current_design gain_code
 
-# 10 MHz: the chip's control logic writes the code at that rate at most, and a gain step needs 100 us to settle anyway
+# 100 ns: the control logic writes the code at 10 MHz at most, and a gain step settles in tens of microseconds anyway
 set period 100.0
 create_clock -name clk -period $period [get_ports clk]
 
