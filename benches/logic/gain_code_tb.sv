@@ -10,8 +10,8 @@ module gain_code_tb;
     // Model settling after a code step: the pole's time constant is about 2.2 us.
     localparam real SETTLE_NS = 60000.0;
 
-    // The gain rows hold x_o within 4 % of x_i, R_f at tt is within 1 % of
-    // 800 kOhm, and the peak-error row bounds what is left to 1.5 % of full scale.
+    // x_o may be 4 % off x_i in gain, R_f at tt is within 1 % of 800 kOhm, and
+    // the error terms stay within 1.5 % of full scale.
     localparam real GAIN_TOLERANCE = 0.05;
     localparam real ERROR_TOLERANCE = 0.015 * FULL_SCALE;
 
