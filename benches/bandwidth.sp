@@ -25,5 +25,13 @@ meas ac c_p find c_in_p at=2meg
 meas ac c_n find c_in_n at=2meg
 let c_node_pf = max(c_p, c_n)
 echo "c_node_pf = $&c_node_pf"
+
+* Bode data for the datasheet, real vectors over a real frequency scale
+set filetype=ascii
+let frequency_hz = real(frequency)
+let magnitude_db = db(v(out_p) - v(out_n))
+let phase_deg = 180/pi*cph(v(out_p) - v(out_n))
+setscale frequency_hz
+write bandwidth.raw frequency_hz magnitude_db phase_deg
 .endc
 .end
