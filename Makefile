@@ -12,7 +12,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.sp
 XSCHEM_HOME := build/xschem-home
 BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
 
-.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings clean $(BENCHES:%=bench-%)
+.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings datasheet-runs \
+	datasheet-plots clean $(BENCHES:%=bench-%)
 
 all: netlist kit layout
 
@@ -88,6 +89,20 @@ signoff: all
 # passives, outside CI
 crossings: all
 	signoff run benches/crossings.toml
+
+# runs behind the datasheet's curves, outside CI, two simulations at a time
+DATASHEET_RUNS := build/signoff/datasheet/spec
+DATASHEET_PLOTS := linearity:linearity_code63 gain:gain_codes bode:bode_code1 offset:offset_code63
+
+datasheet-runs: all
+	signoff run benches/datasheet.toml -j 2
+
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { echo "gnuplot is missing, install the Debian package gnuplot-nox"; exit 1; }
+	@set -e; for plot in $(DATASHEET_PLOTS); do \
+	  echo "tclsh scripts/plots/$${plot%%:*}.tcl $(DATASHEET_RUNS) doc/plots/$${plot#*:}.png"; \
+	  tclsh scripts/plots/$${plot%%:*}.tcl $(DATASHEET_RUNS) doc/plots/$${plot#*:}.png; \
+	done
 
 clean:
 	rm -rf build
