@@ -173,3 +173,11 @@ Fix: the layout rule deletes the device cells and the GDS before Magic runs.
 ## Layout rules met on the way
 
 Setting Magic's units to microns for the whole script made the kit's via generator misread its box size, so it refused every via1 ("Via1 width must be at least 0.26um"); the script switches to microns only while it measures. A single n-tap at the foot of a 17.69 um unit left its top more than 15 um away (LU.3, LU.2), so each row has a second tap above the gate contacts, and the quad's 35.5 um large devices get a vertical tap on each side, whose contacts end 0.5 um short of the horizontal taps to keep licon.2.
+
+## Gain between the specification's codes drifts by up to 8.7 % at ff_hot
+
+The gain sweep over every code (`benches/gain_sweep.sp`, run datasheet of `benches/datasheet.toml`, extracted core) meets the rows at codes 1, 8 and 63 at every corner, but between them the gain over I_B/I_A reaches 1.087 at code 7 and 1.063 at code 31, and falls to 0.956 at code 32, at ff_hot. At tt it stays between 0.978 and 1.025, and at ss_cold between 0.978 and 1.003. The curve is `doc/plots/gain_codes.png`.
+
+Cause: within each range of the code (1 to 7, 8 to 31 and 32 to 63) the gain moves steadily with the code and jumps back where a segment switches. This fits the input devices' current density rising with the code while the output pair's stays at I_B, which parts the two slope factors as in the first entry above. The cause has not been checked on a block bench.
+
+Open: the specification's gain rows are at codes 1, 8 and 63 only, and all of them are met. The drift at other codes is shown on the datasheet's curve.
