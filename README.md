@@ -71,7 +71,7 @@ Two commands set up and run everything on a fresh machine of this kind:
 | Command | What it does |
 |---|---|
 | `make channel` | installs the Debian packages it needs, netlists the schematics, draws the gain core and runs every bench of the channel at the typical corner, printing each figure (it exits non-zero while a row is missed) |
-| `make test` | runs the tcltest cases of the peak-error measurement |
+| `make test` | runs the tcltest cases of the peak-error measurement and of the plot scripts' run readers |
 
 `make signoff` runs the whole sign-off at every corner, `make bench-NAME` one bench at tt, `make crossings` the channel's short benches at the crossings of the specification's ranges, and `make layout-plot` renders `doc/plots/gain_core_layout.png`. `make datasheet-runs` runs the benches behind the datasheet's curves (`benches/datasheet.toml`, two simulations at a time), and `make datasheet-plots` draws them into `doc/plots` with gnuplot (Debian package gnuplot-nox).
 
