@@ -38,9 +38,10 @@ proc read_file {path} {
 
 # transistor runs
 #
-# Offset, output common mode and gain at one code of each range, the bandwidth at
-# code 1 and the linearity triangle at code 63, all on the netlist signoff gives.
-set codes {1 8 63}
+# Offset, output common mode and gain at both ends of each code range, the
+# bandwidth at code 1 and the linearity triangle at code 63, all on the netlists
+# that signoff gives.
+set codes {1 7 8 31 32 63}
 set deck [list "* torus-vga model fit runs"]
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice torus_vga.spice]] {
     lappend deck ".include $path"
@@ -106,14 +107,17 @@ lassign $curve inputs outputs
 set parameters [dict create \
     RESISTANCE [dict get $figures resistance_code63] \
     COMMON_MODE [dict get $figures common_mode_code63] \
-    GAIN_LOW [dict get $figures ratio_code1] \
-    GAIN_MIDDLE [dict get $figures ratio_code8] \
-    GAIN_HIGH [dict get $figures ratio_code63] \
+    GAIN_CODE1 [dict get $figures ratio_code1] \
+    GAIN_CODE7 [dict get $figures ratio_code7] \
+    GAIN_CODE8 [dict get $figures ratio_code8] \
+    GAIN_CODE31 [dict get $figures ratio_code31] \
+    GAIN_CODE32 [dict get $figures ratio_code32] \
+    GAIN_CODE63 [dict get $figures ratio_code63] \
     OFFSET_LOW [dict get $figures offset_code1] \
     OFFSET_MIDDLE [dict get $figures offset_code8] \
     OFFSET_HIGH [dict get $figures offset_code63] \
     POLE_HZ [dict get $figures f3db_hz]]
-set residual [fit::residual $inputs $outputs [dict get $parameters GAIN_HIGH] [dict get $parameters OFFSET_HIGH]]
+set residual [fit::residual $inputs $outputs [dict get $parameters GAIN_CODE63] [dict get $parameters OFFSET_HIGH]]
 if {[catch {fit::series $inputs $residual} series]} {
     fail $series
 }

@@ -2,9 +2,9 @@
 //
 // The channel copies the normalized input x_i = i_in / I_A onto an output pair at
 // I_B = 1 uA, so its current gain is I_B/I_A with I_A = N x 160 nA. The model
-// takes that law with a gain factor for each of the core's three code ranges, a
-// two-term power series for the error at large x_i, the output offset and one
-// pole, all fitted to transistor runs at one corner (torus_vga_parameters.svh).
+// takes that law with a small gain error measured at the ends of the core's three
+// code ranges, a two-term power series for the error at large x_i, the output
+// offset and one pole, all fitted to transistor runs at one corner.
 // The differential output is x_o R_f I_B around the output common mode.
 `timescale 1ns / 1ps
 
@@ -31,6 +31,10 @@ module torus_vga_model (
     // static transfer, limited at full scale where one output device is off
     function automatic real transfer(input logic [5:0] setting, input real current);
         int  steps;
+        int  first;
+        int  last;
+        real gain_first;
+        real gain_last;
         real x_i;
         real gain;
         real offset;
@@ -39,15 +43,28 @@ module torus_vga_model (
         // code 0 would leave I_A at zero, so it runs as code 1, as gain_code loads it
         steps = (setting == 6'd0) ? 1 : int'(setting);
         if (steps < 8) begin
-            gain = GAIN_LOW;
+            first = 1;
+            last = 7;
+            gain_first = GAIN_CODE1;
+            gain_last = GAIN_CODE7;
             offset = OFFSET_LOW;
         end else if (steps < 32) begin
-            gain = GAIN_MIDDLE;
+            first = 8;
+            last = 31;
+            gain_first = GAIN_CODE8;
+            gain_last = GAIN_CODE31;
             offset = OFFSET_MIDDLE;
         end else begin
-            gain = GAIN_HIGH;
+            first = 32;
+            last = 63;
+            gain_first = GAIN_CODE32;
+            gain_last = GAIN_CODE63;
             offset = OFFSET_HIGH;
         end
+
+        // The gain error follows the input pair's current density, so it is
+        // interpolated in log N between the ends of the range.
+        gain = gain_first + (gain_last - gain_first) * $ln(real'(steps) / first) / $ln(real'(last) / first);
 
         x_i = current / (steps * UNIT_CURRENT);
         x_static = offset + gain * x_i + ERROR_SQUARE * x_i * x_i + ERROR_CUBE * x_i * x_i * x_i;
