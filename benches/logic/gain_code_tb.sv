@@ -10,9 +10,10 @@ module gain_code_tb;
     // Model settling after a code step: the pole's time constant is about 2.2 us.
     localparam real SETTLE_NS = 60000.0;
 
-    // x_o may be 4 % off x_i in gain, R_f at tt is within 1 % of 800 kOhm, and
-    // the error terms stay within 1.5 % of full scale.
-    localparam real GAIN_TOLERANCE = 0.05;
+    // x_o may be 4 % off x_i in gain at any code, R_f at tt is within 1 % of
+    // 800 kOhm, and the error terms stay within 1.5 % of full scale.
+    localparam real GAIN_ERROR = 0.04;
+    localparam real RESISTANCE_ERROR = 0.01;
     localparam real ERROR_TOLERANCE = 0.015 * FULL_SCALE;
 
     localparam real SIMULATION_LIMIT_NS = 2.0e6;
@@ -73,15 +74,16 @@ module gain_code_tb;
         #(SETTLE_NS);
         x_i = i_in / (steps * UNIT_CURRENT);
         expected = FULL_SCALE * x_i;
-        tolerance = GAIN_TOLERANCE * (expected < 0.0 ? -expected : expected) + ERROR_TOLERANCE;
+        tolerance = (GAIN_ERROR + RESISTANCE_ERROR) * (expected < 0.0 ? -expected : expected)
+                    + ERROR_TOLERANCE;
         measured = output_voltage();
         check((measured > expected - tolerance) && (measured < expected + tolerance),
               $sformatf("code %0d, x_i %.3f: output %.4f V, expected %.4f +- %.4f V",
                         steps, x_i, measured, expected, tolerance));
     endtask
 
-    // A step within one code range keeps the range's gain factor, so the ratio
-    // of the two outputs is the ratio of the codes within the error terms.
+    // With i_in held, the ratio of the two outputs is the ratio of the codes.
+    // R_f cancels, and the gain error and the error terms of both codes remain.
     task automatic check_step(input int from_code, input int to_code, input real x_from);
         real old_output;
         real new_output;
@@ -97,7 +99,7 @@ module gain_code_tb;
         check_settled(to_code, new_output);
 
         ratio = new_output / old_output;
-        tolerance = ERROR_TOLERANCE / (FULL_SCALE * x_from)
+        tolerance = 2.0 * GAIN_ERROR + ERROR_TOLERANCE / (FULL_SCALE * x_from)
                     + ERROR_TOLERANCE / (FULL_SCALE * x_from * from_code / to_code);
         $display("step %0d to %0d: outputs %.4f V and %.4f V, ratio %.4f against %.4f +- %.1f %%",
                  from_code, to_code, old_output, new_output, ratio, real'(from_code) / to_code,
@@ -170,10 +172,11 @@ module gain_code_tb;
         @(negedge clk);
         load = 1'b0;
 
-        // code steps that the model follows, both ways in each range
+        // code steps that the model follows, in each range and across one
         check_step(63, 32, 0.4);
+        check_step(40, 20, 0.35);
         check_step(31, 12, 0.3);
-        check_step(2, 7, 0.7);
+        check_step(3, 6, 0.8);
 
         $display("failures = %0d", failures);
         $finish;
