@@ -27,9 +27,9 @@ The self-checking testbench (`benches/logic/gain_code_tb.sv`) drives the channel
 | code 0 | written after 40 reads 1, and the model's output after 60 us matches x_i = i_in / 160 nA |
 | load low | `code_in` changes for three cycles with `load` low, `code` holds |
 | reset during a load | `rst_n` falls a quarter period before the edge with `load` high: `code` is 63 at once and after the edge, and the first edge after release loads the waiting code |
-| code steps | 63 to 32 at x_i = 0.4, 31 to 12 at 0.3 and 2 to 7 at 0.7, each within one code range, loaded through the register with a constant i_in |
+| code steps | 63 to 32 at x_i = 0.4, 40 to 20 at 0.35 (across the range boundary at 32), 31 to 12 at 0.3 and 3 to 6 at 0.8, loaded through the register with i_in held |
 
-After each code step we wait 60 us (the model's pole has a time constant of about 2.2 us) and check the differential output against x_i x 0.8 V. The tolerance is 5 % of the expected value plus 12 mV. The specification's gain rows allow x_o to be 4 % off x_i, R_f at tt is within 1 % of 800 kOhm, and the peak-error row bounds what is left to 1.5 % of full scale (12 mV). The ratio of the outputs at the old and new codes must then equal the ratio of the codes, which is the gain law I_B/I_A with i_in held. Both codes of a step lie in one code range, so the range's gain factor and R_f cancel, and the tolerance is the peak-error bound taken at each of the two outputs (5.7 %, 6.9 % and 9.6 % for the three steps). A wrong code by a factor of 2, or a model that ignores the code, fails.
+After each code step we wait 60 us (the model's pole has a time constant of about 2.2 us) and check the differential output against x_i x 0.8 V. The tolerance is 5 % of the expected value plus 12 mV, because the model's gain factor may be 4 % off 1 at any code (the specification's gain band), R_f at tt is within 1 % of 800 kOhm, and its error terms stay within 1.5 % of full scale (12 mV). The ratio of the outputs at the new and old codes must then equal N_old/N_new, which is the gain law I_B/I_A with i_in held. R_f cancels in the ratio, so its tolerance is the gain band at both codes (8 %) plus the 12 mV taken at each of the two outputs, 13.6 to 14.9 % for these steps. A code wrong by a factor of 2, a step in the wrong direction or a model that ignores the code fails.
 
 The reset testbench (`benches/logic/gain_code_reset_tb.sv`) powers up with the clock stopped and every input unknown, asserts `rst_n` and checks every bit of `code` for x or z with no clock edge, after three clock edges under reset with `load` and `code_in` still unknown, and three edges after release with `load` low. `unknown_outputs` counts the bits that were unknown at any of the three checks, so a synchronous reset gives 6.
 
@@ -39,9 +39,10 @@ The planted fault `tests/faults/logic_code_zero.patch` stores code 0 as it comes
 |---|---|---|
 | logic.failures | 0 | 0 |
 | logic.unknown_outputs | 0 | 0 |
-| code step 63 to 32, x_i 0.4 to 0.79 | 0.3183 V to 0.6275 V, ratio 1.9713 (law 1.9688) | +-5.7 % |
-| code step 31 to 12, x_i 0.3 to 0.78 | 0.2403 V to 0.6217 V, ratio 2.5871 (law 2.5833) | +-6.9 % |
-| code step 2 to 7, x_i 0.7 to 0.2 | 0.5572 V to 0.1590 V, ratio 0.2853 (law 0.2857) | +-9.6 % |
+| code step 63 to 32, x_i 0.4 to 0.79 | 0.3183 V to 0.6169 V, ratio 1.9382 (law 1.9688) | +-13.7 % |
+| code step 40 to 20, x_i 0.35 to 0.7 | 0.2753 V to 0.5637 V, ratio 2.0472 (law 2.0000) | +-14.4 % |
+| code step 31 to 12, x_i 0.3 to 0.78 | 0.2418 V to 0.6228 V, ratio 2.5758 (law 2.5833) | +-14.9 % |
+| code step 3 to 6, x_i 0.8 to 0.4 | 0.6482 V to 0.3272 V, ratio 0.5048 (law 0.5000) | +-13.6 % |
 
 These figures come from the RTL and the channel model with its tt parameters, in `signoff sim signoff/torus_vga.toml logic --corner tt`. With the fault patched into a copy of the project, the same bench printed `failures = 3`.
 
