@@ -83,7 +83,9 @@ is not built yet, and the item stands in ``signoff/pending``.
      - degrades margin
      - The gain-code register loads 1 for 0 and resets to 63, and the model clamps the
        same way.
-     - open: logic bench and model test, with the logic and the model
+     - logic bench (rows ``logic_bench`` and ``logic_reset``): code 0 read back as 1,
+       reset in the middle of a load, the Icarus reset test; the model bench fails when
+       code 0 does not give exactly the output of code 1, in Icarus and in Verilator
    * - R9
      - The quad's local loops and the S_A regulator can ring on a code step of 63.
      - degrades margin
