@@ -10,7 +10,7 @@ LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
-BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing
+BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing overload
 
 .PHONY: all packages netlist kit layout layout-plot test channel signoff crossings clean $(BENCHES:%=bench-%)
 
