@@ -29,6 +29,7 @@ foreach value 1 63
     let before = starts[$pulse] - 1e-6
     let release = releases[$pulse]
     let finish = ends[$pulse]
+    * a failed measure leaves the 1e30 in place, and the run then stops without a figure
     let level_p = 1e30
     let level_n = 1e30
     meas tran level_p find v(out_p) at=$&before
