@@ -62,7 +62,7 @@ The project's own rows, from the same run:
 | Code steps down, 63 to 1, 8 to 7, 32 to 31, settling (us) | <= 100 | 19.8 | 20.1 | 18.8 | met |
 | Output common mode after a code step (mV from vocm) | <= 50 | 4.0 | 3.4 | 4.8 | met |
 
-The drawn core has its own configuration, `signoff/gain_core.toml` (kind analog), which checks its DRC in the kit's KLayout deck and Magic's rules, its LVS in netgen and its extraction, and holds the core's peak error at code 63 with ideal neighbours at every corner (0.20, 0.10 and 0.12 % on the extracted layout). It ends in SIGNOFF PASS, at 15,615 um2. What is not built yet (the model, the gain-code logic and its flow, the planted faults and the overload bench) is listed in `signoff/pending`, so the channel's run ends in SIGNOFF OPEN.
+The drawn core has its own configuration, `signoff/gain_core.toml` (kind analog), which checks its DRC in the kit's KLayout deck and Magic's rules, its LVS in netgen and its extraction, and holds the core's peak error at code 63 with ideal neighbours at every corner (0.20, 0.10 and 0.12 % on the extracted layout). It ends in SIGNOFF PASS, at 15,615 um2. What is not built yet (the model, the gain-code logic and its flow, and the planted layout and logic faults) is listed in `signoff/pending`, so the channel's run ends in SIGNOFF OPEN.
 
 ## Use
 

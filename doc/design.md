@@ -41,6 +41,32 @@ The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, from 7 
 
 The crossing of lvt against standard thresholds, on which the DAC's sink drain level depends, is not a corner of the kit's models and was not run.
 
+## Overload
+
+In normal operation |x_i| stays below 1 and both branches of the input side carry current. When the receiver drives x_i beyond +-1, one branch's current would have to reverse. For x_i = +1.5 the receiver pushes 1.5 I_A/2 into in_n while the DAC sinks only I_A/2 there, so the input devices on that side turn off and in_n rises until the drain junctions of the input devices to the S_A well hold it, at 1.97 V at tt against 0.60 V in normal operation at code 1. The other input node falls (to 0.55 V at tt, code 1), and the outputs clip about 0.4 V away from their level at code 1 and 0.53 V away at code 63. Below code 32 the quad is bypassed, so h_n follows in_n.
+
+When x_i returns, only the DAC's half current of I_A/2 pulls the high node back down, so code 1 is the slow case. The recovery time is close to the input node's capacitance (3.05 pF at tt, row node_capacitance) slewed by about 1.4 V at 80 nA. Recovery is measured by `benches/overload.sp` (own row overload_recovery, at most 100 us, the start-up row's bound). At codes 1 and 63 the bench holds x_i at 0 for 200 us, drives it to +1.5 for 1 ms, back to 0 for about 1.2 ms, to -1.5 for 1 ms and back to 0, with 2 us edges. Each recovery runs from the start of the return edge until both outputs stay within 10 mV of their level just before the overload. The figures below are from `signoff sim signoff/torus_vga.toml overload --corner C` (extracted gain core, other leaves schematic):
+
+| Recovery (us) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code 1, from +1.5 | 46.8 | 53.8 | 39.8 |
+| Code 1, from -1.5 | 46.8 | 53.8 | 39.8 |
+| Code 63, from +1.5 | 5.8 | 6.0 | 5.9 |
+| Code 63, from -1.5 | 5.8 | 6.0 | 6.0 |
+
+The review expected about 0.3 ms at code 1. The built channel recovers within 54 us at every corner, so we left the input node unbounded and changed no leaf for it.
+
+### Planted circuit faults
+
+Two circuit slips are kept as patches in `tests/faults/` and planted by the `[[fault]]` entries of `signoff/torus_vga.toml`, which rebuild the netlists with `make netlist` and rerun the named row at every corner. The second one moves figures that the channel model takes (the gain and the linearity curve at code 63). The faulty figures are from `signoff sim` of the row's bench at each corner in a patched copy, and were confirmed by `signoff run signoff/torus_vga.toml --only faults` (extracted gain core, other leaves schematic).
+
+| Fault | Slip in `xschem/dac.sch` | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| range_decode_d3 | range decode reads rng = d4\|d5, so the 7/8 input segment stays off at codes 8 to 15 | gain_code8 (0.96 to 1.04) | 1.033 | 1.007 | 1.096 |
+| bit5_sink_count | bit-5 unit sinks keep bit 4's range [15:0], so I_A at code 63 is 47 units | peak_error_code63 (at most 1.5 %) | 29.5 | 30.1 | 29.9 |
+
+With the range slip the 1/8 segment runs alone at code 8, at about 100 nA per square, the top of the band in which the slope holds, so the gain moves by only 3 % at tt and 1 % at ss_cold and leaves the row at ff_hot. The bit-5 slip also moves gain_code63 to 1.322 at tt. A 1:1.1 quad mirror was tried first as the model fault, with Mqcopy at L = 7.27 um in both the schematic and the layout script so that LVS still matched. It gave a peak error at code 63 of 0.15, 0.34 and 0.37 % at tt, ss_cold and ff_hot and a gain at code 63 of 1.003 at tt, well inside the rows, so it was not kept.
+
 ## Simulation notes
 
 - Every operating point of the channel must converge by Newton from the benches' node sets (`benches/channel.spice`), because source stepping can drive res_xhigh_po's voltage term into overflow, which voids the run. The node sets cover the bias lines, S_A, S_B, the input nodes, the S_A regulator's amplifier, the DAC's gate line and the OTA's first stage, each as a straight line in vdd through the three corners' working points, and no operating point of the benches now falls back to source stepping.
