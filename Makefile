@@ -10,7 +10,7 @@ LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
-BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing overload
+BENCHES := linearity quad gain offset bandwidth stability supply function startup step headroom swing overload model
 LOGIC_BENCHES := logic flow
 
 .PHONY: all packages netlist kit layout layout-plot test channel signoff crossings model-parameters \
@@ -87,9 +87,9 @@ $(LOGIC_BENCHES:%=bench-%): bench-%:
 flow:
 	tclsh flow/gain_code.tcl
 
-# the whole channel at the typical corner, every bench
+# the whole channel at the typical corner, every bench, with the logic and its flow
 channel: packages all
-	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+	@status=0; for bench in $(BENCHES) $(LOGIC_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)
