@@ -110,6 +110,12 @@ When x_i goes beyond +-1, the input node on the side whose current would reverse
 | Code 63, from +1.5 | 5.8 | 6.0 | 5.9 |
 | Code 63, from -1.5 | 5.8 | 6.0 | 6.0 |
 
+## Drawn core
+
+![drawn gain core](plots/gain_core_layout.png)
+
+The gain core is drawn by `layout/gain_core.tcl` (`make layout`, rendered by `make layout-plot`). Its matched rows hold the input segments, the quad and the output pair as common-centroid units with dummies, each PMOS pair in its own n-well tied to the pair's common source. It covers 15,615 um2 and passes DRC and LVS in `signoff run signoff/gain_core.toml`. Its floorplan is described in `doc/blocks/gain_core_layout.md`.
+
 ## Full scale and R_f
 
 The channel works in current, and every row above is about x_o, the output current over I_B. The ADC, though, sees the voltage x_o I_B R_f, so the full-scale voltage follows the res_xhigh_po feedback resistor. The model bench's fit measures R_f on a replica at each corner:
