@@ -173,7 +173,7 @@ proc model_curve {simulator folder} {
     return [list $inputs $outputs $levels]
 }
 
-set transistors [fit::peak_error $inputs $outputs]
+set transistors [measure::peak_error $inputs $outputs]
 set peaks [dict create]
 foreach simulator {icarus verilator} {
     if {[catch {model_curve $simulator [file join $work fitted]} result]} {
@@ -185,7 +185,7 @@ foreach simulator {icarus verilator} {
             fail "$simulator: code 0 gives [dict get $levels 0], code 1 gives [dict get $levels 1]"
         }
     }
-    dict set peaks $simulator [fit::peak_error $model_inputs $model_outputs]
+    dict set peaks $simulator [measure::peak_error $model_inputs $model_outputs]
     write_file $simulator.curve [join [lmap x $model_inputs y $model_outputs {list $x $y}] \n]
 }
 if {abs([dict get $peaks icarus] - [dict get $peaks verilator]) > 1e-4} {
@@ -202,6 +202,6 @@ if {$corner eq "tt"} {
         fail "committed parameters: $result"
     }
     lassign $result model_inputs model_outputs
-    set committed [fit::peak_error $model_inputs $model_outputs]
+    set committed [measure::peak_error $model_inputs $model_outputs]
     puts [format "committed_delta_pp = %.4f" [fit::agreement $committed $transistors]]
 }

@@ -3,7 +3,7 @@
 package provide fit 1.0
 
 namespace eval fit {
-    namespace export figures curve residual series evaluate peak_error agreement header
+    namespace export figures curve residual series evaluate agreement header
 }
 
 # Figures printed as "name = value"
@@ -88,23 +88,6 @@ proc fit::series {inputs errors {limit 0.8}} {
 proc fit::evaluate {gain offset square cube input} {
     set output [expr {$offset + $gain * $input + $square * $input ** 2 + $cube * $input ** 3}]
     return [expr {max(-1.0, min(1.0, $output))}]
-}
-
-# Peak |x_o - x_i| over |x_i| <= limit, in percent of full scale
-proc fit::peak_error {inputs outputs {limit 0.8}} {
-    if {[llength $inputs] != [llength $outputs]} {
-        error "x_i has [llength $inputs] points and x_o [llength $outputs]"
-    }
-    set peak -1.0
-    foreach input $inputs output $outputs {
-        if {abs($input) <= $limit + 1e-9} {
-            set peak [expr {max($peak, abs($output - $input))}]
-        }
-    }
-    if {$peak < 0} {
-        error "no point with |x_i| <= $limit"
-    }
-    return [expr {100.0 * $peak}]
 }
 
 # Model against transistors, in percentage points, either order

@@ -41,7 +41,7 @@ test quadratic-fit {x_o = x_i + 0.02 x_i^2 fits as a square term of 0.02 and no 
 test quadratic-peak {the fitted model of that curve peaks at 1.28 % at |x_i| = 0.8} -body {
     lassign [case_curve quadratic.raw] inputs outputs
     set series [fit::series $inputs [fit::residual $inputs $outputs 1.0 0.0]]
-    near [fit::peak_error $inputs [model_outputs $inputs 1.0 0.0 $series]] 1.28 1e-7
+    near [measure::peak_error $inputs [model_outputs $inputs 1.0 0.0 $series]] 1.28 1e-7
 } -result 1
 
 test both-terms {offset, gain and both terms of a known curve come back} -body {
@@ -66,9 +66,9 @@ test clamp {the model limits x_o at full scale} -body {
 
 test agreement-orders {the difference of peak errors does not depend on the order} -body {
     lassign [case_curve quadratic.raw] inputs outputs
-    set larger [fit::peak_error $inputs $outputs]
+    set larger [measure::peak_error $inputs $outputs]
     lassign [case_curve unequal_rising.raw] inputs outputs
-    set smaller [fit::peak_error $inputs $outputs]
+    set smaller [measure::peak_error $inputs $outputs]
     list [near [fit::agreement $larger $smaller] 0.38 1e-7] [near [fit::agreement $smaller $larger] 0.38 1e-7]
 } -result {1 1}
 
@@ -76,8 +76,8 @@ test peak-ends {a cube of either sign peaks at the end where the error is larger
     set inputs [sweep -0.8 0.8 0.04]
     set rising [model_outputs $inputs 1.0 0.005 [dict create square 0.0 cube 0.01]]
     set falling [model_outputs $inputs 1.0 0.005 [dict create square 0.0 cube -0.01]]
-    list [near [fit::peak_error $inputs $rising] 1.012 1e-7] [near [fit::peak_error $inputs $falling] 1.012 1e-7] \
-        [near [fit::peak_error [lreverse $inputs] [lreverse $rising]] 1.012 1e-7]
+    list [near [measure::peak_error $inputs $rising] 1.012 1e-7] [near [measure::peak_error $inputs $falling] 1.012 1e-7] \
+        [near [measure::peak_error [lreverse $inputs] [lreverse $rising]] 1.012 1e-7]
 } -result {1 1 1}
 
 # inputs that must fail
