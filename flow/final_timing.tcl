@@ -20,8 +20,6 @@ write_spef $::env(SPEF_PATH)
 read_sdc $::env(SDC_PATH)
 read_spef $::env(SPEF_PATH)
 set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 set sta_recovery_removal_checks_enabled 1
 
 # reports

@@ -9,21 +9,25 @@ set runs [file join $here cases runs]
 
 # figures from a run's log
 
-test figures-known {every "name = number" line, and no other} -body {
-    set figures [plots::figures $runs gain_sweep tt]
-    list [lsort [dict keys $figures]] [plots::figure $figures ratio_code2] [plots::figure $figures ratio_max]
-} -result {{ratio_code1 ratio_code2 ratio_max ratio_min} 1.00219 1.02495}
+test figures-known {the names asked for, and no other} -body {
+    set figures [plots::figures $runs gain_sweep tt {ratio_code2 ratio_max}]
+    list [lsort [dict keys $figures]] [dict get $figures ratio_code2] [dict get $figures ratio_max]
+} -result {{ratio_code2 ratio_max} 1.00219 1.02495}
 
 test figures-missing-name {a figure the run did not print fails} -body {
-    plots::figure [plots::figures $runs gain_sweep tt] ratio_code3
-} -returnCodes error -match glob -result {*no figure ratio_code3*}
+    plots::figures $runs gain_sweep tt {ratio_code1 ratio_code3}
+} -returnCodes error -match glob -result {*tt/run.log: figure ratio_code3 is missing}
+
+test figures-repeated-name {a figure printed twice fails} -body {
+    plots::figures $runs gain_sweep repeated {ratio_code1 ratio_code2}
+} -returnCodes error -match glob -result {*figure ratio_code2 is printed twice}
 
 test figures-garbled {a value that is no number fails} -body {
-    plots::figures $runs gain_sweep garbled
+    plots::figures $runs gain_sweep garbled {ratio_code1 ratio_code2}
 } -returnCodes error -match glob -result {*ratio_code2 is 'nan'*}
 
 test figures-no-run {a corner that was not run fails} -body {
-    plots::figures $runs gain_sweep ff_hot
+    plots::figures $runs gain_sweep ff_hot {ratio_code1}
 } -returnCodes error -match glob -result {*no run folder*}
 
 # worst against a reference, unequal values in both orders

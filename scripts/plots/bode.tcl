@@ -12,7 +12,7 @@ plots::main {
             angle [measure::vector $raw phase_deg] {
             lappend rows [list $frequency $gain $angle]
         }
-        set f3db [plots::figure [plots::figures $runs bandwidth $corner] f3db_khz]
+        set f3db [dict get [plots::figures $runs bandwidth $corner f3db_khz] f3db_khz]
         puts [format "%s: f3db = %.1f kHz" $corner $f3db]
 
         append data [plots::block $corner $rows]

@@ -2,6 +2,7 @@
 
 set plots_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $plots_root measure measure.tcl]
+source [file join $plots_root measure fit.tcl]
 
 namespace eval plots {
     variable corners {tt ss_cold ff_hot}
@@ -22,30 +23,16 @@ proc plots::raw {runs bench where name} {
     return [measure::read_raw [file join [folder $runs $bench $where] $name]]
 }
 
-# Figures that a run printed as "name = number"
-proc plots::figures {runs bench where} {
+# Figures that a run printed as "name = number", each of the names exactly once
+proc plots::figures {runs bench where names} {
     set path [file join [folder $runs $bench $where] run.log]
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-                error "$path: $name is '$value', not a number"
-            }
-            dict set figures $name [expr {double($value)}]
-        }
+    if {[catch {fit::figures $text $names} figures]} {
+        error "$path: $figures"
     }
     return $figures
-}
-
-proc plots::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name in the run's log"
-    }
-    return [dict get $figures $name]
 }
 
 # Key and value of the entry farthest from a reference, from a key-value list

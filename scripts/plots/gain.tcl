@@ -5,17 +5,21 @@ plots::main {
     set data ""
     set plot {}
     foreach corner $plots::corners {
-        set figures [plots::figures $runs gain_sweep $corner]
+        set names {ratio_min ratio_max}
+        for {set code 1} {$code <= 63} {incr code} {
+            lappend names ratio_code$code
+        }
+        set figures [plots::figures $runs gain_sweep $corner $names]
         set rows {}
         set ratios {}
         for {set code 1} {$code <= 63} {incr code} {
-            set ratio [plots::figure $figures ratio_code$code]
+            set ratio [dict get $figures ratio_code$code]
             lappend rows [list $code $ratio]
             lappend ratios $code $ratio
         }
         lassign [plots::farthest $ratios 1.0] worst_code worst
         puts [format "%s: gain over I_B/I_A from %.4f to %.4f, farthest from 1 at code %d (%.4f)" \
-            $corner [plots::figure $figures ratio_min] [plots::figure $figures ratio_max] \
+            $corner [dict get $figures ratio_min] [dict get $figures ratio_max] \
             $worst_code $worst]
 
         append data [plots::block $corner $rows]

@@ -5,8 +5,8 @@ plots::main {
     set samples 30
     set offsets {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set figures [plots::figures $runs offset tt_sample_$sample]
-        lappend offsets [plots::figure $figures offset_pct]
+        set figures [plots::figures $runs offset tt_sample_$sample offset_pct]
+        lappend offsets [dict get $figures offset_pct]
     }
 
     # sample standard deviation, as the sign-off row takes it
