@@ -10,7 +10,8 @@ plan added cases S1 and S2. The first transistor cut was then reviewed against
 the locked limits (R13 to R19), which led to revision 3 of the gain cell that is
 built here: switched input segments, a quad bypassed below code 32 and an output
 pair that follows the quad enable. Revision 3 as built was read by one more
-reviewer who had no part in it (R20 on).
+reviewer who had no part in it (R20 to R23). Revision 4 of the plan, which
+holds the gain at every code, was read by one more such reviewer (R24).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -219,3 +220,16 @@ is not built yet, and the item stands in ``signoff/pending``.
      - cosmetic
      - The notes name ``benches/core.sp`` and carry its figures.
      - none
+   * - R24
+     - One output density at qen = 1 cannot both place the code-63 gain for
+       linearity and centre a quad range of codes 32 to 63. At ff_hot the quad's
+       input side reads 60.3 mV per e-fold at code 32 and 62.2 mV at code 63, so with
+       code 63 placed near 0.998 the gain at code 32 lands at 0.957 to 0.967 and the
+       31 to 32 step is 6.3 to 7.3 % against a limit of twice its nominal 3.2 %.
+     - blocks the own rows gain_every_code and gain_step_max at ff_hot
+     - Open. The B groups extend to B5 (32 units, codes 32 to 47, en5 = d5 and not
+       d4), and the quad range becomes 48 to 63 (qen = d5 and d4). Revision 3 as
+       built misses both rows at ff_hot (1.087 at code 7, a 31 to 32 step of 4.60
+       times its nominal), and both stand in ``signoff/pending``.
+     - gain_sweep bench at every corner (rows gain_every_code, gain_step_min,
+       gain_step_max), step bench 47 to 48, bandwidth bench's node capacitance

@@ -28,7 +28,7 @@ The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulato
 
 ## Results
 
-`signoff run signoff/torus_vga.toml` ends in SIGNOFF PASS. It runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout (capacitance only) and every other leaf as its schematic with junction areas and estimated wire loads. Every binding row and every own row is met, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` (kind analog, the drawn core's DRC, LVS, extraction and peak error, with the planted layout fault) ends in SIGNOFF PASS at 15,615 um2.
+`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout (capacitance only) and every other leaf as its schematic with junction areas and estimated wire loads. Every binding row is met, every own row but the two gain-sweep rows below is met, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` (kind analog, the drawn core's DRC, LVS, extraction and peak error, with the planted layout fault) ends in SIGNOFF PASS at 15,615 um2.
 
 | Main figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulato
 | Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.82 | | |
 | Model against transistors, code 63 (pp) | <= 0.3 | 0.061 | | |
 
-The datasheet, `doc/datasheet.md`, lists every row with its value at each corner, its source and its run, with the curves. Two stretch rows are unmet: the quad improvement (4.85 at tt and 3.61 at ss_cold, against 5) and the offset sigma (0.82 %, against 0.5 %). Between the gain rows' codes the gain drifts to 1.087 at code 7 at ff_hot, which the datasheet shows and `doc/failures.md` records as open. `signoff/pending` is empty.
+The datasheet, `doc/datasheet.md`, lists every row with its value at each corner, its source and its run, with the curves. Two stretch rows are unmet: the quad improvement (4.85 at tt and 3.61 at ss_cold, against 5) and the offset sigma (0.82 %, against 0.5 %). Between the specification's gain codes the gain drifts to 1.087 at code 7 at ff_hot, and the step from code 31 to 32 is 4.60 times its nominal there. The own rows gain_every_code and gain_step_max, which hold every code, are therefore missed at ff_hot, so `signoff run signoff/torus_vga.toml` ends in SIGNOFF OPEN with both in `signoff/pending` (`doc/failures.md`).
 
 ## Use
 

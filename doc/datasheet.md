@@ -72,6 +72,11 @@ The project's own rows, from the same run:
 | Output common mode after a code step (mV from vocm) | <= 50 | 4.0 | 3.4 | 4.8 |
 | Overload recovery, x_i = +-1.5 for 1 ms, codes 1 and 63 (us) | <= 100 | 46.8 | 53.8 | 39.8 |
 | Model with the committed tt parameters, code 63 (pp) | <= 0.3 | 0.061 | | |
+| Gain over I_B/I_A at the worst of codes 1 to 63 | 0.96 to 1.04 | 1.025 (code 7) | 0.978 | 1.087 (code 7), missed |
+| Smallest step from code N to N + 1, over its nominal | >= 0 | 0.95 | 0.26 | 0.92 |
+| Largest step from code N to N + 1, over its nominal | <= 2 | 1.97 | 1.03 | 4.60 (31 to 32), missed |
+
+The last three rows are from `signoff sim signoff/torus_vga.toml gain_sweep --corner C` (extracted core). The two that are missed at ff_hot stand in `signoff/pending`.
 
 The drawn gain core has its own sign-off, `signoff run signoff/gain_core.toml`, which ends in SIGNOFF PASS: DRC in the kit's KLayout deck and in Magic, LVS in netgen, and the core's peak error at code 63 with ideal neighbours. It is 15,615 um2.
 
@@ -85,7 +90,7 @@ The error at code 63 with the quad stays within 0.30 % of full scale at every co
 
 ![gain over I_B/I_A against the code](plots/gain_codes.png)
 
-The gain rows are set at codes 1, 8 and 63, and they are met at every corner. Between those codes the gain drifts within each code range and steps back where the 7/8 input segment or the quad switches in. At tt it stays between 0.978 and 1.025, and at ss_cold between 0.978 and 1.003. At ff_hot it reaches 1.087 at code 7 and 1.063 at code 31, and 0.956 at code 32. A system that needs the gain within 4 % at every code must take this into account, for example with the model, whose gain law follows these steps (`doc/blocks/model.md`). The cause is described in `doc/failures.md` and is not mended. The curve is from the run datasheet (extracted core).
+The specification's gain rows are set at codes 1, 8 and 63, and they are met at every corner. The own rows gain_every_code and gain_step_max hold every code and are missed at ff_hot. Between those codes the gain drifts within each code range and steps back where the 7/8 input segment or the quad switches in. At tt it stays between 0.978 and 1.025, and at ss_cold between 0.978 and 1.003. At ff_hot it reaches 1.087 at code 7 and 1.063 at code 31, and 0.956 at code 32. A system that needs the gain within 4 % at every code must take this into account, for example with the model, whose gain law follows these steps (`doc/blocks/model.md`). The cause is described in `doc/failures.md` and is not mended. The curve is from the run datasheet (extracted core).
 
 ## Bandwidth
 
