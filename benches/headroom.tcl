@@ -199,9 +199,12 @@ puts $deck ".end"
 close $deck
 
 # run and read, one thread and the same compatibility mode as the decks
+# The top level includes its starting voltages by a path from the project's root,
+# so ngspice searches the root as well.
 cd $env(SIGNOFF_DIR)
 set init [open .spiceinit w]
 puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
 close $init
 if {[catch {exec ngspice -b headroom.sp 2>headroom.err} output]} {
     fail "ngspice failed: [string range $output end-2000 end]"

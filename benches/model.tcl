@@ -77,9 +77,10 @@ lappend deck {alterparam code = 63} reset {save v(xi_ctl) v(out_p) v(out_n) v(re
     {write linearity.raw xi xo} .endc .end
 write_file [file join $work model.sp] "[join $deck \n]\n"
 
-# one thread and the decks' compatibility mode
+# one thread, the decks' compatibility mode, and the project's root on the search
+# path for the top level's own include
 cd $work
-write_file .spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+write_file .spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
 file delete -force linearity.raw
 if {[catch {exec ngspice -b model.sp 2>model.err} output]} {
     fail "ngspice failed: [string range $output end-2000 end]"

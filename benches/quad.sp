@@ -8,19 +8,6 @@
 
 * the channel and a copy whose gain cell has the quad shorted, on one fixture
 xshorted vdd 0 iref_s s_in_p s_in_n d0 d1 d2 d3 d4 d5 s_out_p s_out_n torus_vga_shorted
-.nodeset v(xshorted.i_p)=0.85 v(xshorted.i_n)=0.85 v(xshorted.xota.cmsense)=0.85 v(xshorted.vocm)=0.853
-+ v(xshorted.xota.x1p)={0.709+1.42*(vdd-1.8)} v(xshorted.xota.x1n)={0.709+1.42*(vdd-1.8)}
-+ v(xshorted.xota.zp)={0.709+1.42*(vdd-1.8)} v(xshorted.xota.zn)={0.709+1.42*(vdd-1.8)}
-+ v(xshorted.xota.vg1)={0.709+1.42*(vdd-1.8)} v(xshorted.xota.vcmfb)={0.735+1.42*(vdd-1.8)}
-+ v(xshorted.xota.cmref)={0.735+1.42*(vdd-1.8)}
-.nodeset v(xshorted.sa)={vdd-0.288} v(xshorted.sa_ref)={vdd-0.288} v(xshorted.sb)={vdd-0.302}
-+ v(s_in_p)={0.48+1.42*(vdd-1.8)} v(s_in_n)={0.48+1.42*(vdd-1.8)} v(iref_s)={0.836-0.44*(vdd-1.8)}
-+ v(xshorted.cell_ibn)={0.55-0.255*(vdd-1.8)} v(xshorted.cell_ibp)={0.856+1.514*(vdd-1.8)}
-+ v(xshorted.dac_bias)={0.579-0.283*(vdd-1.8)} v(xshorted.ota_ibn)={0.738-0.14*(vdd-1.8)}
-+ v(xshorted.ota_ibp)={0.859+1.53*(vdd-1.8)}
-.nodeset v(xshorted.xreg.x)={0.828+1.48*(vdd-1.8)} v(xshorted.xreg.ys)={0.828+1.48*(vdd-1.8)}
-+ v(xshorted.xreg.cg)={0.51+1.4*(vdd-1.8)}
-.nodeset v(xshorted.xdac.nd)={0.544-0.256*(vdd-1.8)} v(xshorted.xdac.yr)={0.142+0.069*(vdd-1.8)}
 
 vsupply vdd_src 0 {vdd}
 

@@ -28,19 +28,9 @@ cw_ota_ibn ota_ibn 0 20f
 cw_rng rng 0 20f
 cw_qen qen 0 20f
 cw_qen_b qen_b 0 20f
-.nodeset v(i_p)=0.85 v(i_n)=0.85 v(xota.cmsense)=0.85 v(vocm)=0.853
-+ v(xota.x1p)={0.709+1.42*(vdd-1.8)} v(xota.x1n)={0.709+1.42*(vdd-1.8)}
-+ v(xota.zp)={0.709+1.42*(vdd-1.8)} v(xota.zn)={0.709+1.42*(vdd-1.8)}
-+ v(xota.vg1)={0.709+1.42*(vdd-1.8)} v(xota.vcmfb)={0.735+1.42*(vdd-1.8)}
-+ v(xota.cmref)={0.735+1.42*(vdd-1.8)}
-.nodeset v(sa)={vdd-0.288} v(sa_ref)={vdd-0.288} v(sb)={vdd-0.302}
-+ v(in_p)={0.48+1.42*(vdd-1.8)} v(in_n)={0.48+1.42*(vdd-1.8)} v(iref)={0.836-0.44*(vdd-1.8)}
-+ v(cell_ibn)={0.55-0.255*(vdd-1.8)} v(cell_ibp)={0.856+1.514*(vdd-1.8)}
-+ v(dac_bias)={0.579-0.283*(vdd-1.8)} v(ota_ibn)={0.738-0.14*(vdd-1.8)}
-+ v(ota_ibp)={0.859+1.53*(vdd-1.8)}
-.nodeset v(xreg.x)={0.828+1.48*(vdd-1.8)} v(xreg.ys)={0.828+1.48*(vdd-1.8)}
-+ v(xreg.cg)={0.51+1.4*(vdd-1.8)}
-.nodeset v(xdac.nd)={0.544-0.256*(vdd-1.8)} v(xdac.yr)={0.142+0.069*(vdd-1.8)}
+
+* the top level's starting voltages, on the same node names
+.include spice/torus_vga_nodeset.spice
 
 * Middlebrook double injection at each break: zero sources measure the return (r)
 * and forward (f) currents, vz injects a voltage and iz a current, all zero at DC

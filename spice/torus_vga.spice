@@ -30,4 +30,7 @@ cw_rng rng vss 20f
 cw_qen qen vss 20f
 cw_qen_b qen_b vss 20f
 
+* starting voltages
+.include spice/torus_vga_nodeset.spice
+
 .ends torus_vga
