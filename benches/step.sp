@@ -1,4 +1,4 @@
-* torus-vga gain-code steps across both range boundaries and from 1 to 63, x_i = 0.5
+* torus-vga gain-code steps from 1 to 63, at both range boundaries and at the 15 and 47 carries, x_i = 0.5
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/channel.spice
@@ -7,16 +7,23 @@
 vsupply vdd_src 0 {vdd}
 vxi xi_ctl 0 0.5
 
-* codes 1, 63, 1, 7, 8, 7, 31, 32, 31 from 0, 100, 300, 500, 600, 800, 1000, 1100
-* and 1300 us, each bit through 1 kOhm with 10 ns edges
-vb0 b0 0 pwl(0 1 600u 1 600.01u 0 800u 0 800.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
+* codes 1, 63, 1, then 7, 8, 7, 15, 16, 15, 31, 32, 31 and 47, 48, 47 from 0, 100 and
+* 300 us, then from 500 us in blocks of 500 us (100 us lead-in, 200 us up, 200 us back),
+* each bit through 1 kOhm with 10 ns edges. d1 and d2 agree at every code here.
+vb0 b0 0 pwl(0 1 600u 1 600.01u 0 800u 0 800.01u 1 1100u 1 1100.01u 0
++ 1300u 0 1300.01u 1 1600u 1 1600.01u 0 1800u 0 1800.01u 1 2100u 1 2100.01u 0
++ 2300u 0 2300.01u 1)
 vb1 b1 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 500u 0 500.01u 1 600u 1 600.01u 0
-+ 800u 0 800.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
++ 800u 0 800.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1 1600u 1 1600.01u 0
++ 1800u 0 1800.01u 1 2100u 1 2100.01u 0 2300u 0 2300.01u 1)
 vb3 b3 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 600u 0 600.01u 1 800u 1 800.01u 0
-+ 1000u 0 1000.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1)
-vb4 b4 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1000u 0 1000.01u 1 1100u 1 1100.01u 0
-+ 1300u 0 1300.01u 1)
-vb5 b5 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1100u 0 1100.01u 1 1300u 1 1300.01u 0)
++ 1000u 0 1000.01u 1 1100u 1 1100.01u 0 1300u 0 1300.01u 1 1600u 1 1600.01u 0
++ 1800u 0 1800.01u 1 2100u 1 2100.01u 0 2300u 0 2300.01u 1)
+vb4 b4 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1100u 0 1100.01u 1
++ 1300u 1 1300.01u 0 1500u 0 1500.01u 1 1600u 1 1600.01u 0 1800u 0 1800.01u 1
++ 2000u 1 2000.01u 0 2100u 0 2100.01u 1 2300u 1 2300.01u 0)
+vb5 b5 0 pwl(0 0 100u 0 100.01u 1 300u 1 300.01u 0 1600u 0 1600.01u 1
++ 1800u 1 1800.01u 0 2000u 0 2000.01u 1)
 bd0 d0_drv 0 v=v(vdd_src)*v(b0)
 bd1 d1_drv 0 v=v(vdd_src)*v(b1)
 bd2 d2_drv 0 v=v(vdd_src)*v(b1)
@@ -42,13 +49,19 @@ cd5 d5 0 10f
 * mode's distance from vocm at the end of each step, so a stuck amplifier fails.
 .control
 save v(out_p) v(out_n) v(xdut.sa) v(xdut.vocm)
-tran 0.2u 1500u 0 0.2u
-compose starts values 100e-6 600e-6 1100e-6 300e-6 800e-6 1300e-6
+tran 0.2u 2500u 0 0.2u
+
+* up steps first, then the steps back
+compose starts values 100e-6 600e-6 1100e-6 1600e-6 2100e-6 300e-6 800e-6 1300e-6 1800e-6 2300e-6
+compose from_codes values 1 7 15 31 47 63 8 16 32 48
+compose to_codes values 63 8 16 32 48 1 7 15 31 47
 let settle_up_us = 0
 let settle_down_us = 0
 let level_error_mv = 0
-foreach step 0 1 2 3 4 5
+foreach step 0 1 2 3 4 5 6 7 8 9
   let start = starts[$step]
+  let from_code = from_codes[$step]
+  let to_code = to_codes[$step]
   let finish = start + 199e-6
   let early = finish - 20e-6
   meas tran end_p find v(out_p) at=$&finish
@@ -63,8 +76,8 @@ foreach step 0 1 2 3 4 5
     let late = 1000
   end
   let level = abs((end_p + end_n)/2 - end_vocm)*1000
-  echo "step at $&start s: settled after $&late us, common mode off by $&level mV"
-  if $step < 3
+  echo "step from $&from_code to $&to_code at $&start s: settled after $&late us, common mode off by $&level mV"
+  if $step < 5
     let settle_up_us = max(settle_up_us, late)
   else
     let settle_down_us = max(settle_down_us, late)
