@@ -67,8 +67,8 @@ The project's own rows, from the same run:
 | Offset sigma, code 1, 30 samples (% FS) | <= 3.0 | 1.04 | | |
 | Output level after start-up (mV off) | <= 50 | 8.0 | 4.7 | 11.3 |
 | S_A regulator phase margin, codes 1 / 8 / 63 (deg) | >= 55 | 77 / 79 / 85 | 77 / 80 / 85 | 78 / 79 / 85 |
-| Code steps up, 1 to 63, 7 to 8, 31 to 32, settling (us) | <= 100 | 6.5 | 8.1 | 5.3 |
-| Code steps down, 63 to 1, 8 to 7, 32 to 31, settling (us) | <= 100 | 19.8 | 20.1 | 18.8 |
+| Code steps up, 1 to 63, 7 to 8, 15 to 16, 31 to 32, 47 to 48, settling (us) | <= 100 | 6.5 | 8.2 | 5.4 |
+| Code steps down, 63 to 1, 8 to 7, 16 to 15, 32 to 31, 48 to 47, settling (us) | <= 100 | 19.8 | 20.1 | 18.8 |
 | Output common mode after a code step (mV from vocm) | <= 50 | 4.0 | 3.4 | 4.8 |
 | Overload recovery, x_i = +-1.5 for 1 ms, codes 1 and 63 (us) | <= 100 | 46.8 | 53.8 | 39.8 |
 | Model with the committed tt parameters, code 63 (pp) | <= 0.3 | 0.061 | | |

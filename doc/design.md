@@ -69,7 +69,7 @@ With the range slip the 1/8 segment runs alone at code 8, at about 100 nA per sq
 
 ## Simulation notes
 
-- Every operating point of the channel must converge by Newton from the benches' node sets (`benches/channel.spice`), because source stepping can drive res_xhigh_po's voltage term into overflow, which voids the run. The node sets cover the bias lines, S_A, S_B, the input nodes, the S_A regulator's amplifier, the DAC's gate line and the OTA's first stage, each as a straight line in vdd through the three corners' working points, and no operating point of the benches now falls back to source stepping.
+- Every operating point of the channel must converge by Newton from the node sets that the top level includes (`spice/torus_vga_nodeset.spice`), so every instance of the channel gets them, because source stepping can drive res_xhigh_po's voltage term into overflow, which voids the run. The node sets cover the bias lines, S_A, S_B, the input nodes, the S_A regulator's amplifier, the DAC's gate line and the OTA's first stage, each as a straight line in vdd through the three corners' working points, and no operating point of the benches now falls back to source stepping.
 - Away from x_i = 0 Newton still does not converge from those node sets, and a DC sweep of x_i needs source stepping at every point. The linearity and quad benches therefore drive x_i with a slow triangle in a transient, and the headroom bench holds x_i for 100 us at each input in a transient and reads the margins at the end of each hold. The triangle's lag at code 63 is about 0.03 % of full scale, taken from the difference between its rising and falling halves.
 - Sign-off runs with `gminsteps=0`, because gmin stepping drives the nodes around res_xhigh_po far enough to overflow its model.
 - The extracted gain core may have a device's drain and source swapped, which ngspice runs in reverse mode with a negative V_DS. The headroom bench takes the magnitude.
