@@ -72,11 +72,11 @@ The project's own rows, from the same run:
 | Output common mode after a code step (mV from vocm) | <= 50 | 4.0 | 3.4 | 4.8 |
 | Overload recovery, x_i = +-1.5 for 1 ms, codes 1 and 63 (us) | <= 100 | 46.8 | 53.8 | 39.8 |
 | Model with the committed tt parameters, code 63 (pp) | <= 0.3 | 0.061 | | |
-| Gain over I_B/I_A at the worst of codes 1 to 63 | 0.96 to 1.04 | 1.025 (code 7) | 0.978 | 1.087 (code 7), missed |
+| Gain over I_B/I_A at the worst of codes 1 to 63 | 0.96 to 1.04 | 1.025 (code 7) | 0.978 (code 3) | 1.087 (code 7), missed |
 | Smallest step from code N to N + 1, over its nominal | >= 0 | 0.95 | 0.26 | 0.92 |
 | Largest step from code N to N + 1, over its nominal | <= 2 | 1.97 | 1.03 | 4.60 (31 to 32), missed |
 
-The last three rows are from `signoff sim signoff/torus_vga.toml gain_sweep --corner C` (extracted core). The two that are missed at ff_hot stand in `signoff/pending`.
+The last three rows are from the gain_sweep bench of `signoff run signoff/torus_vga.toml` (extracted core), which prints the worst code as worst_code. The two that are missed at ff_hot stand in `signoff/pending`.
 
 The drawn gain core has its own sign-off, `signoff run signoff/gain_core.toml`, which ends in SIGNOFF PASS: DRC in the kit's KLayout deck and in Magic, LVS in netgen, and the core's peak error at code 63 with ideal neighbours. It is 15,615 um2.
 
