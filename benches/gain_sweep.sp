@@ -8,12 +8,18 @@
 vsupply vdd_src 0 {vdd}
 vxi xi_ctl 0 dc 0 ac 1
 
-* The code is a string variable, because a vector made before an analysis is
-* not reached from the plots that later analyses make.
+* The code and the figures carried between codes are string variables, because a
+* vector made before an analysis is not reached from the plots that later analyses
+* make. A step from N to N + 1 over its nominal is (N + 1) r(N)/r(N+1) - N, where
+* r is the gain over I_B/I_A, so 1 is a step of exactly (N + 1)/N.
 .control
 set code_value = 1
 set ratio_low = 1e9
 set ratio_high = 0
+set ratio_worst = 1
+set worst_code = 0
+set step_low = 1e9
+set step_high = -1e9
 repeat 63
   alterparam code = $code_value
   reset
@@ -29,10 +35,29 @@ repeat 63
   if ratio > $ratio_high
     set ratio_high = "$&ratio"
   end
+  if abs(ratio - 1) > abs($ratio_worst - 1)
+    set ratio_worst = "$&ratio"
+    set worst_code = $code_value
+  end
+  if $code_value > 1
+    let step = $code_value*$previous/ratio - ($code_value - 1)
+    echo "step_code$code_value = $&step"
+    if step < $step_low
+      set step_low = "$&step"
+    end
+    if step > $step_high
+      set step_high = "$&step"
+    end
+  end
+  set previous = "$&ratio"
   let next = $code_value + 1
   set code_value = "$&next"
 end
 echo "ratio_min = $ratio_low"
 echo "ratio_max = $ratio_high"
+echo "ratio_worst = $ratio_worst"
+echo "worst_code = $worst_code"
+echo "step_min = $step_low"
+echo "step_max = $step_high"
 .endc
 .end
