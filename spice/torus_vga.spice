@@ -4,8 +4,8 @@
 
 * leaves
 xbias vdd vss iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
-xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n rng rng_b qen qen_b dac
-xcore vdd vss in_p in_n i_p i_n sa sb rng qen qen_b gain_core
+xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b dac
+xcore vdd vss in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b gain_core
 xreg vdd vss sa sa sa_ref sb cell_ibp cell_ibn sa_regulator
 xota vdd vss i_p i_n out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
 xrfbp i_p out_n vss rfb
@@ -26,7 +26,12 @@ cw_cell_ibp cell_ibp vss 20f
 cw_cell_ibn cell_ibn vss 20f
 cw_ota_ibp ota_ibp vss 20f
 cw_ota_ibn ota_ibn vss 20f
-cw_rng rng vss 20f
+cw_en0 en0 vss 20f
+cw_en1 en1 vss 20f
+cw_en2 en2 vss 20f
+cw_en3 en3 vss 20f
+cw_en4 en4 vss 20f
+cw_en5 en5 vss 20f
 cw_qen qen vss 20f
 cw_qen_b qen_b vss 20f
 

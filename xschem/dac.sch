@@ -16,10 +16,14 @@ C {iopin.sym} -600 -580 0 0 {name=p9 lab=dac_bias}
 C {iopin.sym} -600 -540 0 0 {name=p10 lab=start}
 C {iopin.sym} -600 -500 0 0 {name=p11 lab=in_p}
 C {iopin.sym} -600 -460 0 0 {name=p12 lab=in_n}
-C {iopin.sym} -600 -420 0 0 {name=p13 lab=rng}
-C {iopin.sym} -600 -380 0 0 {name=p14 lab=rng_b}
-C {iopin.sym} -600 -340 0 0 {name=p15 lab=qen}
-C {iopin.sym} -600 -300 0 0 {name=p16 lab=qen_b}
+C {iopin.sym} -600 -420 0 0 {name=p13 lab=en0}
+C {iopin.sym} -600 -380 0 0 {name=p14 lab=en1}
+C {iopin.sym} -600 -340 0 0 {name=p15 lab=en2}
+C {iopin.sym} -600 -300 0 0 {name=p16 lab=en3}
+C {iopin.sym} -600 -260 0 0 {name=p17 lab=en4}
+C {iopin.sym} -600 -220 0 0 {name=p18 lab=en5}
+C {iopin.sym} -600 -180 0 0 {name=p19 lab=qen}
+C {iopin.sym} -600 -140 0 0 {name=p20 lab=qen_b}
 T {bit inverters, one unit per bit} 0 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -960 0 0 {name=MBITP[5:0]
 W=1
@@ -131,8 +135,8 @@ C {lab_pin.sym} 620 -800 0 0 {name=l21 lab=d5,d4,d3,d2,d1,d0}
 C {lab_pin.sym} 660 -800 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 660 -830 0 0 {name=l23 lab=off5,off4,off3,off2,off1,off0}
 C {lab_pin.sym} 660 -770 0 0 {name=l24 lab=vss}
-T {range and quad enable for the gain core, 60 fF loads} 960 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -960 0 0 {name=MRNGBP[2:0]
+T {gain core enables, 60 fF loads} 960 -1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -960 0 0 {name=MQENBP[1:0]
 W=1
 L=0.15
 nf=1
@@ -146,12 +150,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -960 0 0 {name=l180 lab=d5,d4,d3}
+C {lab_pin.sym} 940 -960 0 0 {name=l180 lab=d5,d4}
 C {lab_pin.sym} 980 -960 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 980 -990 0 0 {name=l182 lab=vdd,rng_stack1,rng_stack2}
-C {lab_pin.sym} 980 -930 0 0 {name=l183 lab=rng_stack1,rng_stack2,rng_b}
-T {rng_b = not (d3 or d4 or d5), series stack} 1020 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -800 0 0 {name=MRNGBN[2:0]
+C {lab_pin.sym} 980 -990 0 0 {name=l182 lab=vdd}
+C {lab_pin.sym} 980 -930 0 0 {name=l183 lab=qen_b}
+T {qen_b = not (d5 and d4), minimum NAND} 1020 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -800 0 0 {name=MQENBN[1:0]
 W=0.42
 L=0.15
 nf=1
@@ -165,11 +169,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -800 0 0 {name=l184 lab=d5,d4,d3}
+C {lab_pin.sym} 940 -800 0 0 {name=l184 lab=d5,d4}
 C {lab_pin.sym} 980 -800 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 980 -830 0 0 {name=l186 lab=rng_b}
-C {lab_pin.sym} 980 -770 0 0 {name=l187 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -960 0 0 {name=MRNGP
+C {lab_pin.sym} 980 -830 0 0 {name=l186 lab=qen_b,qen_stack}
+C {lab_pin.sym} 980 -770 0 0 {name=l187 lab=qen_stack,vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -960 0 0 {name=MQENP
 W=1
 L=0.15
 nf=1
@@ -183,11 +187,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 -960 0 0 {name=l188 lab=rng_b}
+C {lab_pin.sym} 1260 -960 0 0 {name=l188 lab=qen_b}
 C {lab_pin.sym} 1300 -960 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1300 -990 0 0 {name=l190 lab=vdd}
-C {lab_pin.sym} 1300 -930 0 0 {name=l191 lab=rng}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -800 0 0 {name=MRNGN
+C {lab_pin.sym} 1300 -930 0 0 {name=l191 lab=qen}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -800 0 0 {name=MQENN
 W=0.42
 L=0.15
 nf=1
@@ -201,11 +205,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 -800 0 0 {name=l192 lab=rng_b}
+C {lab_pin.sym} 1260 -800 0 0 {name=l192 lab=qen_b}
 C {lab_pin.sym} 1300 -800 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 1300 -830 0 0 {name=l194 lab=rng}
+C {lab_pin.sym} 1300 -830 0 0 {name=l194 lab=qen}
 C {lab_pin.sym} 1300 -770 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -960 0 0 {name=MQENBP
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -960 0 0 {name=MENBP[11:0]
 W=1
 L=0.15
 nf=1
@@ -219,12 +223,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -960 0 0 {name=l196 lab=d5}
+C {lab_pin.sym} 1580 -960 0 0 {name=l196 lab=d5,d4,d3,d2,d1,d0,qen_b,qen_b,qen_b,qen_b,qen_b,qen_b}
 C {lab_pin.sym} 1620 -960 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 1620 -990 0 0 {name=l198 lab=vdd}
-C {lab_pin.sym} 1620 -930 0 0 {name=l199 lab=qen_b}
-T {own inverter, db5 stays unloaded} 1660 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=MQENBN
+C {lab_pin.sym} 1620 -930 0 0 {name=l199 lab=enb5,enb4,enb3,enb2,enb1,enb0,enb5,enb4,enb3,enb2,enb1,enb0}
+T {enk = dk and qen_b for every bit, a NAND and an inverter.
+For bits 4 and 5 this is d4 and not d5, and d5 and not d4.} 1660 -1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=MENBN[11:0]
 W=0.42
 L=0.15
 nf=1
@@ -238,11 +243,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -800 0 0 {name=l200 lab=d5}
+C {lab_pin.sym} 1580 -800 0 0 {name=l200 lab=d5,d4,d3,d2,d1,d0,qen_b,qen_b,qen_b,qen_b,qen_b,qen_b}
 C {lab_pin.sym} 1620 -800 0 0 {name=l201 lab=vss}
-C {lab_pin.sym} 1620 -830 0 0 {name=l202 lab=qen_b}
-C {lab_pin.sym} 1620 -770 0 0 {name=l203 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -960 0 0 {name=MQENP
+C {lab_pin.sym} 1620 -830 0 0 {name=l202 lab=enb5,enb4,enb3,enb2,enb1,enb0,en_stack5,en_stack4,en_stack3,en_stack2,en_stack1,en_stack0}
+C {lab_pin.sym} 1620 -770 0 0 {name=l203 lab=en_stack5,en_stack4,en_stack3,en_stack2,en_stack1,en_stack0,vss,vss,vss,vss,vss,vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -960 0 0 {name=MENP[5:0]
 W=1
 L=0.15
 nf=1
@@ -256,11 +261,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -960 0 0 {name=l204 lab=qen_b}
+C {lab_pin.sym} 1900 -960 0 0 {name=l204 lab=enb5,enb4,enb3,enb2,enb1,enb0}
 C {lab_pin.sym} 1940 -960 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 1940 -990 0 0 {name=l206 lab=vdd}
-C {lab_pin.sym} 1940 -930 0 0 {name=l207 lab=qen}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 -800 0 0 {name=MQENN
+C {lab_pin.sym} 1940 -930 0 0 {name=l207 lab=en5,en4,en3,en2,en1,en0}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -800 0 0 {name=MENN[5:0]
 W=0.42
 L=0.15
 nf=1
@@ -274,9 +279,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -800 0 0 {name=l208 lab=qen_b}
+C {lab_pin.sym} 1900 -800 0 0 {name=l208 lab=enb5,enb4,enb3,enb2,enb1,enb0}
 C {lab_pin.sym} 1940 -800 0 0 {name=l209 lab=vss}
-C {lab_pin.sym} 1940 -830 0 0 {name=l210 lab=qen}
+C {lab_pin.sym} 1940 -830 0 0 {name=l210 lab=en5,en4,en3,en2,en1,en0}
 C {lab_pin.sym} 1940 -770 0 0 {name=l211 lab=vss}
 T {reference} 0 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MCAS[11:0]

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {torus-vga gain core: input segments, correction quad, output pair} -640 -980 0 0 0.5 0.5 {}
-T {branch 1 (G1 = in_p, H1 = h_p, P1 = p_p)} 0 -900 0 0 0.4 0.4 {}
+T {torus-vga gain core: binary input groups, group Q, correction quad, output sets} -640 -1560 0 0 0.5 0.5 {}
+T {branch 1 (G1 = in_p, H1 = h_p, P1 = p_p)} 0 -1460 0 0 0.4 0.4 {}
 T {branch 2 (G2 = in_n, H2 = h_n, P2 = p_n), the mirror image of branch 1} 0 100 0 0 0.4 0.4 {}
-T {every loop unit is W/L 17.69/2.83, the same device everywhere} -640 -940 0 0 0.25 0.25 {}
+T {every loop unit is W/L 17.69/2.83, the same device everywhere} -640 -1500 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -760 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -720 0 0 {name=p3 lab=in_p}
@@ -16,43 +16,94 @@ C {iopin.sym} -600 -640 0 0 {name=p5 lab=i_p}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=i_n}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=sa}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=sb}
-C {iopin.sym} -600 -480 0 0 {name=p9 lab=rng}
-C {iopin.sym} -600 -440 0 0 {name=p10 lab=qen}
-C {iopin.sym} -600 -400 0 0 {name=p11 lab=qen_b}
+C {iopin.sym} -600 -480 0 0 {name=p9 lab=en0}
+C {iopin.sym} -600 -440 0 0 {name=p10 lab=en1}
+C {iopin.sym} -600 -400 0 0 {name=p11 lab=en2}
+C {iopin.sym} -600 -360 0 0 {name=p12 lab=en3}
+C {iopin.sym} -600 -320 0 0 {name=p13 lab=en4}
+C {iopin.sym} -600 -280 0 0 {name=p14 lab=en5}
+C {iopin.sym} -600 -240 0 0 {name=p15 lab=qen}
+C {iopin.sym} -600 -200 0 0 {name=p16 lab=qen_b}
 
-T {input segments} 0 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=Mdiode_p W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} -20 -700 0 0 {name=l1 lab=in_p}
-C {lab_pin.sym} 20 -730 0 1 {name=l2 lab=sa}
-C {lab_pin.sym} 20 -700 0 1 {name=l3 lab=sa}
-C {lab_pin.sym} 20 -670 0 1 {name=l4 lab=in_p}
-T {1/8 segment, always on:
-80 nA at code 1 is 12.8 nA
-per square, in the flat slope band} -40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -700 0 0 {name=Msegment_p[6:0] W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} 220 -700 0 0 {name=l5 lab=gate_p}
-C {lab_pin.sym} 260 -730 0 1 {name=l6 lab=sa}
-C {lab_pin.sym} 260 -700 0 1 {name=l7 lab=sa}
-C {lab_pin.sym} 260 -670 0 1 {name=l8 lab=in_p}
-T {7/8 segment: its gate joins G
-from code 8, so the input
-density stays 12.8 to 100 nA
-per square at every code} 200 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -760 0 0 {name=Mgate_p W=1 L=0.15 nf=1}
-C {lab_pin.sym} 460 -760 0 0 {name=l9 lab=rng}
-C {lab_pin.sym} 500 -790 0 1 {name=l10 lab=gate_p}
-C {lab_pin.sym} 500 -760 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 500 -730 0 1 {name=l12 lab=in_p}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -640 0 0 {name=Mpark_p W=1 L=0.15 nf=1}
-C {lab_pin.sym} 460 -640 0 0 {name=l13 lab=rng}
-C {lab_pin.sym} 500 -670 0 1 {name=l14 lab=sa}
-C {lab_pin.sym} 500 -640 0 1 {name=l15 lab=sa}
-C {lab_pin.sym} 500 -610 0 1 {name=l16 lab=gate_p}
-T {The segment is switched at its
-gate, which carries no current,
-so G keeps the segment's gate
-capacitance out below code 8.
-Off, the gate is parked at S_A.} 440 -580 0 0 0.2 0.2 {}
+T {input groups} 0 -1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1300 0 0 {name=Minput0_p W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} -20 -1300 0 0 {name=l201 lab=gate0_p}
+C {lab_pin.sym} 20 -1330 0 1 {name=l202 lab=sa}
+C {lab_pin.sym} 20 -1300 0 1 {name=l203 lab=sa}
+C {lab_pin.sym} 20 -1270 0 1 {name=l204 lab=in_p}
+T {B0, one unit:
+80 nA is 12.8 nA per
+square, in the flat
+slope band} -40 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -1300 0 0 {name=Minput1_p[1:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 220 -1300 0 0 {name=l205 lab=gate1_p}
+C {lab_pin.sym} 260 -1330 0 1 {name=l206 lab=sa}
+C {lab_pin.sym} 260 -1300 0 1 {name=l207 lab=sa}
+C {lab_pin.sym} 260 -1270 0 1 {name=l208 lab=in_p}
+T {B1, 2 units for d1} 200 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -1300 0 0 {name=Minput2_p[3:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 460 -1300 0 0 {name=l209 lab=gate2_p}
+C {lab_pin.sym} 500 -1330 0 1 {name=l210 lab=sa}
+C {lab_pin.sym} 500 -1300 0 1 {name=l211 lab=sa}
+C {lab_pin.sym} 500 -1270 0 1 {name=l212 lab=in_p}
+T {B2, 4 units for d2} 440 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -1300 0 0 {name=Minput3_p[7:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 700 -1300 0 0 {name=l213 lab=gate3_p}
+C {lab_pin.sym} 740 -1330 0 1 {name=l214 lab=sa}
+C {lab_pin.sym} 740 -1300 0 1 {name=l215 lab=sa}
+C {lab_pin.sym} 740 -1270 0 1 {name=l216 lab=in_p}
+T {B3, 8 units for d3} 680 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -1300 0 0 {name=Minput4_p[15:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 940 -1300 0 0 {name=l217 lab=gate4_p}
+C {lab_pin.sym} 980 -1330 0 1 {name=l218 lab=sa}
+C {lab_pin.sym} 980 -1300 0 1 {name=l219 lab=sa}
+C {lab_pin.sym} 980 -1270 0 1 {name=l220 lab=in_p}
+T {B4, 16 units for d4} 920 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1300 0 0 {name=Minput5_p[31:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 1180 -1300 0 0 {name=l221 lab=gate5_p}
+C {lab_pin.sym} 1220 -1330 0 1 {name=l222 lab=sa}
+C {lab_pin.sym} 1220 -1300 0 1 {name=l223 lab=sa}
+C {lab_pin.sym} 1220 -1270 0 1 {name=l224 lab=in_p}
+T {B5, 32 units for d5} 1160 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -1300 0 0 {name=Minputq_p[7:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 1420 -1300 0 0 {name=l225 lab=qgate_p}
+C {lab_pin.sym} 1460 -1330 0 1 {name=l226 lab=sa}
+C {lab_pin.sym} 1460 -1300 0 1 {name=l227 lab=sa}
+C {lab_pin.sym} 1460 -1270 0 1 {name=l228 lab=in_p}
+T {Q, 8 units at codes 48 to 63:
+77 to 100 nA per square, where
+the quad takes over} 1400 -1240 0 0 0.2 0.2 {}
+
+T {gate switches} 0 -840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -760 0 0 {name=Mjoin_p[5:0] W=1 L=0.15 nf=1}
+C {lab_pin.sym} -20 -760 0 0 {name=l229 lab=en5,en4,en3,en2,en1,en0}
+C {lab_pin.sym} 20 -790 0 1 {name=l230 lab=gate5_p,gate4_p,gate3_p,gate2_p,gate1_p,gate0_p}
+C {lab_pin.sym} 20 -760 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 20 -730 0 1 {name=l232 lab=in_p}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=Mpark_p[5:0] W=1 L=0.15 nf=1}
+C {lab_pin.sym} -20 -640 0 0 {name=l233 lab=en5,en4,en3,en2,en1,en0}
+C {lab_pin.sym} 20 -670 0 1 {name=l234 lab=sa}
+C {lab_pin.sym} 20 -640 0 1 {name=l235 lab=sa}
+C {lab_pin.sym} 20 -610 0 1 {name=l236 lab=gate5_p,gate4_p,gate3_p,gate2_p,gate1_p,gate0_p}
+T {Each group is switched at its gate,
+which carries no current, so the switch
+stays out of the loop and a parked
+group adds only its drains to G.
+Off, the gate is parked at S_A.
+Minimum size even for B5: its
+up to 13 pF of gate through a few kOhm
+is a pole in the MHz.} -40 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -760 0 0 {name=Mqjoin_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 460 -760 0 0 {name=l237 lab=qen}
+C {lab_pin.sym} 500 -790 0 1 {name=l238 lab=qgate_p}
+C {lab_pin.sym} 500 -760 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 500 -730 0 1 {name=l240 lab=in_p}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -640 0 0 {name=Mqpark_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 460 -640 0 0 {name=l241 lab=qen}
+C {lab_pin.sym} 500 -670 0 1 {name=l242 lab=sa}
+C {lab_pin.sym} 500 -640 0 1 {name=l243 lab=sa}
+C {lab_pin.sym} 500 -610 0 1 {name=l244 lab=qgate_p}
+T {the same pair for Q} 440 -580 0 0 0.2 0.2 {}
 
 T {quad tail replica} 760 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -700 0 0 {name=Mreplica_p W=17.69 L=2.83 nf=1}
@@ -61,7 +112,7 @@ C {lab_pin.sym} 780 -730 0 1 {name=l18 lab=sa}
 C {lab_pin.sym} 780 -700 0 1 {name=l19 lab=sa}
 C {lab_pin.sym} 780 -670 0 1 {name=l20 lab=replica_p}
 T {one input unit: I1/8
-at codes 32 to 63} 720 -640 0 0 0.2 0.2 {}
+at codes 48 to 63} 720 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -760 0 0 {name=Mrgate_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 940 -760 0 0 {name=l21 lab=qen}
 C {lab_pin.sym} 980 -790 0 1 {name=l22 lab=rgate_p}
@@ -142,25 +193,26 @@ C {lab_pin.sym} 2380 -640 0 0 {name=l69 lab=qen_b}
 C {lab_pin.sym} 2420 -670 0 1 {name=l70 lab=p_p}
 C {lab_pin.sym} 2420 -640 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2420 -610 0 1 {name=l72 lab=in_p}
-T {Below code 32 H and the quad's
+T {Below code 48 H and the quad's
 well both follow G, so the quad's
 gates add nothing to G.} 2360 -580 0 0 0.2 0.2 {}
 
-T {output pair} 2660 -840 0 0 0.3 0.3 {}
+T {output sets} 2660 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -700 0 0 {name=Moutput_p[4:0] W=17.69 L=2.83 nf=1}
 C {lab_pin.sym} 2680 -700 0 0 {name=l73 lab=h_p}
 C {lab_pin.sym} 2720 -730 0 1 {name=l74 lab=sb}
 C {lab_pin.sym} 2720 -700 0 1 {name=l75 lab=sb}
 C {lab_pin.sym} 2720 -670 0 1 {name=l76 lab=i_p}
-T {5 units: 16 nA per square
-at codes 32 to 63} 2660 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -700 0 0 {name=Moutseg_p[2:0] W=17.69 L=2.83 nf=1}
+T {5 units, O1 alone at codes 48 to 63:
+16 nA per square for the code-63 gain} 2660 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -700 0 0 {name=Moutseg_p W=22.11 L=2.83 nf=1}
 C {lab_pin.sym} 2920 -700 0 0 {name=l77 lab=h_p}
 C {lab_pin.sym} 2960 -730 0 1 {name=l78 lab=sb}
 C {lab_pin.sym} 2960 -700 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 2960 -670 0 1 {name=l80 lab=segment_p}
-T {3 more units while qen = 0:
-10 nA per square below code 32} 2900 -640 0 0 0.2 0.2 {}
+T {1.25 units at the unit L, so O0 is
+6.25 units at 12.8 nA per square,
+the density of every input unit} 2900 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -760 0 0 {name=Moutswitch_p W=8 L=0.15 nf=1}
 C {lab_pin.sym} 3160 -760 0 0 {name=l81 lab=qen_b}
 C {lab_pin.sym} 3200 -790 0 1 {name=l82 lab=segment_p}
@@ -169,26 +221,61 @@ C {lab_pin.sym} 3200 -730 0 1 {name=l84 lab=i_p}
 T {wide, so the segment's V_SD
 stays with the pair's at ss_cold} 3140 -700 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mdiode_n W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} -20 300 0 0 {name=l101 lab=in_n}
-C {lab_pin.sym} 20 270 0 1 {name=l102 lab=sa}
-C {lab_pin.sym} 20 300 0 1 {name=l103 lab=sa}
-C {lab_pin.sym} 20 330 0 1 {name=l104 lab=in_n}
-C {sky130_fd_pr/pfet_01v8.sym} 240 300 0 0 {name=Msegment_n[6:0] W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} 220 300 0 0 {name=l105 lab=gate_n}
-C {lab_pin.sym} 260 270 0 1 {name=l106 lab=sa}
-C {lab_pin.sym} 260 300 0 1 {name=l107 lab=sa}
-C {lab_pin.sym} 260 330 0 1 {name=l108 lab=in_n}
-C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=Mgate_n W=1 L=0.15 nf=1}
-C {lab_pin.sym} 460 240 0 0 {name=l109 lab=rng}
-C {lab_pin.sym} 500 210 0 1 {name=l110 lab=gate_n}
-C {lab_pin.sym} 500 240 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 500 270 0 1 {name=l112 lab=in_n}
-C {sky130_fd_pr/pfet_01v8.sym} 480 360 0 0 {name=Mpark_n W=1 L=0.15 nf=1}
-C {lab_pin.sym} 460 360 0 0 {name=l113 lab=rng}
-C {lab_pin.sym} 500 330 0 1 {name=l114 lab=sa}
-C {lab_pin.sym} 500 360 0 1 {name=l115 lab=sa}
-C {lab_pin.sym} 500 390 0 1 {name=l116 lab=gate_n}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Minput0_n W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} -20 900 0 0 {name=l301 lab=gate0_n}
+C {lab_pin.sym} 20 870 0 1 {name=l302 lab=sa}
+C {lab_pin.sym} 20 900 0 1 {name=l303 lab=sa}
+C {lab_pin.sym} 20 930 0 1 {name=l304 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 240 900 0 0 {name=Minput1_n[1:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 220 900 0 0 {name=l305 lab=gate1_n}
+C {lab_pin.sym} 260 870 0 1 {name=l306 lab=sa}
+C {lab_pin.sym} 260 900 0 1 {name=l307 lab=sa}
+C {lab_pin.sym} 260 930 0 1 {name=l308 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 480 900 0 0 {name=Minput2_n[3:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 460 900 0 0 {name=l309 lab=gate2_n}
+C {lab_pin.sym} 500 870 0 1 {name=l310 lab=sa}
+C {lab_pin.sym} 500 900 0 1 {name=l311 lab=sa}
+C {lab_pin.sym} 500 930 0 1 {name=l312 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=Minput3_n[7:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 700 900 0 0 {name=l313 lab=gate3_n}
+C {lab_pin.sym} 740 870 0 1 {name=l314 lab=sa}
+C {lab_pin.sym} 740 900 0 1 {name=l315 lab=sa}
+C {lab_pin.sym} 740 930 0 1 {name=l316 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 960 900 0 0 {name=Minput4_n[15:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 940 900 0 0 {name=l317 lab=gate4_n}
+C {lab_pin.sym} 980 870 0 1 {name=l318 lab=sa}
+C {lab_pin.sym} 980 900 0 1 {name=l319 lab=sa}
+C {lab_pin.sym} 980 930 0 1 {name=l320 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Minput5_n[31:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 1180 900 0 0 {name=l321 lab=gate5_n}
+C {lab_pin.sym} 1220 870 0 1 {name=l322 lab=sa}
+C {lab_pin.sym} 1220 900 0 1 {name=l323 lab=sa}
+C {lab_pin.sym} 1220 930 0 1 {name=l324 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 900 0 0 {name=Minputq_n[7:0] W=17.69 L=2.83 nf=1}
+C {lab_pin.sym} 1420 900 0 0 {name=l325 lab=qgate_n}
+C {lab_pin.sym} 1460 870 0 1 {name=l326 lab=sa}
+C {lab_pin.sym} 1460 900 0 1 {name=l327 lab=sa}
+C {lab_pin.sym} 1460 930 0 1 {name=l328 lab=in_n}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=Mjoin_n[5:0] W=1 L=0.15 nf=1}
+C {lab_pin.sym} -20 240 0 0 {name=l329 lab=en5,en4,en3,en2,en1,en0}
+C {lab_pin.sym} 20 210 0 1 {name=l330 lab=gate5_n,gate4_n,gate3_n,gate2_n,gate1_n,gate0_n}
+C {lab_pin.sym} 20 240 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 20 270 0 1 {name=l332 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=Mpark_n[5:0] W=1 L=0.15 nf=1}
+C {lab_pin.sym} -20 360 0 0 {name=l333 lab=en5,en4,en3,en2,en1,en0}
+C {lab_pin.sym} 20 330 0 1 {name=l334 lab=sa}
+C {lab_pin.sym} 20 360 0 1 {name=l335 lab=sa}
+C {lab_pin.sym} 20 390 0 1 {name=l336 lab=gate5_n,gate4_n,gate3_n,gate2_n,gate1_n,gate0_n}
+C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=Mqjoin_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 460 240 0 0 {name=l337 lab=qen}
+C {lab_pin.sym} 500 210 0 1 {name=l338 lab=qgate_n}
+C {lab_pin.sym} 500 240 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 500 270 0 1 {name=l340 lab=in_n}
+C {sky130_fd_pr/pfet_01v8.sym} 480 360 0 0 {name=Mqpark_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 460 360 0 0 {name=l341 lab=qen}
+C {lab_pin.sym} 500 330 0 1 {name=l342 lab=sa}
+C {lab_pin.sym} 500 360 0 1 {name=l343 lab=sa}
+C {lab_pin.sym} 500 390 0 1 {name=l344 lab=qgate_n}
 
 C {sky130_fd_pr/pfet_01v8.sym} 760 300 0 0 {name=Mreplica_n W=17.69 L=2.83 nf=1}
 C {lab_pin.sym} 740 300 0 0 {name=l117 lab=rgate_n}
@@ -268,7 +355,7 @@ C {lab_pin.sym} 2680 300 0 0 {name=l173 lab=h_n}
 C {lab_pin.sym} 2720 270 0 1 {name=l174 lab=sb}
 C {lab_pin.sym} 2720 300 0 1 {name=l175 lab=sb}
 C {lab_pin.sym} 2720 330 0 1 {name=l176 lab=i_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 300 0 0 {name=Moutseg_n[2:0] W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 300 0 0 {name=Moutseg_n W=22.11 L=2.83 nf=1}
 C {lab_pin.sym} 2920 300 0 0 {name=l177 lab=h_n}
 C {lab_pin.sym} 2960 270 0 1 {name=l178 lab=sb}
 C {lab_pin.sym} 2960 300 0 1 {name=l179 lab=sb}
