@@ -1,4 +1,4 @@
-* torus-vga small-signal gain at codes 1, 8 and 63, and at the range edges 7, 31 and 32
+* torus-vga small-signal gain at codes 1, 8 and 63, and at the group edges 15, 16, 31, 32, 47 and 48
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/code.spice
@@ -9,7 +9,7 @@ vsupply vdd_src 0 {vdd}
 vxi xi_ctl 0 dc 0 ac 1
 
 .control
-foreach value 1 7 8 31 32 63
+foreach value 1 8 15 16 31 32 47 48 63
   alterparam code = $value
   reset
   op

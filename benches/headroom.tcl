@@ -15,15 +15,15 @@ set triode {
     xdut.xbias.xm30:*   "start inverter, logic"
     xdut.xdac.*:d?      "bit inverters, logic"
     xdut.xdac.*:db?     "bit inverters, logic"
-    xdut.xdac.*:rng_b   "range decode, logic"
-    xdut.xdac.*:qen_b   "quad-enable decode, logic"
+    xdut.xdac.*:qen_b   "enable decode, logic"
+    xdut.xdac.*:enb?    "enable decode, logic"
     xdut.xcore.*:qen_b  "gain core switches, which conduct in triode"
     xdut.xcore.*:qen    "gain core switches, which conduct in triode"
-    xdut.xcore.*:rng    "gain core switches, which conduct in triode"
+    xdut.xcore.*:en?    "gain core switches, which conduct in triode"
 }
 switch -- [lindex $argv 0] {
     channel {
-        set codes {1 7 8 31 32 63}
+        set codes {1 8 15 16 31 32 47 48 63}
         set inputs {0 -0.8 0.8}
         set watched {xdut.*}
         set ratio_codes {1 8 63}

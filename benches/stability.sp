@@ -5,8 +5,8 @@
 
 * the top level, opened at the OTA inputs, its common-mode sense and the regulator's sense
 xbias vdd 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
-xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n rng rng_b qen qen_b dac
-xcore vdd 0 in_p in_n i_p i_n sa sb rng qen qen_b gain_core
+xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b dac
+xcore vdd 0 in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b gain_core
 xreg vdd 0 sa sa_forward sa_ref sb cell_ibp cell_ibn sa_regulator
 xota vdd 0 i_p_forward i_n_forward out_p out_n cm_p_forward cm_n_forward vocm ota_ibp ota_ibn ota
 xrfbp i_p out_n 0 rfb
@@ -25,7 +25,12 @@ cw_cell_ibp cell_ibp 0 20f
 cw_cell_ibn cell_ibn 0 20f
 cw_ota_ibp ota_ibp 0 20f
 cw_ota_ibn ota_ibn 0 20f
-cw_rng rng 0 20f
+cw_en0 en0 0 20f
+cw_en1 en1 0 20f
+cw_en2 en2 0 20f
+cw_en3 en3 0 20f
+cw_en4 en4 0 20f
+cw_en5 en5 0 20f
 cw_qen qen 0 20f
 cw_qen_b qen_b 0 20f
 .nodeset v(i_p)=0.85 v(i_n)=0.85 v(xota.cmsense)=0.85 v(vocm)=0.853
