@@ -1,4 +1,4 @@
-dac block: rng, rng_b, qen and qen_b at every code, 60 fF loads
+dac block: en0 to en5, qen and qen_b at every code, 60 fF loads
 .include ../../build/kit/tt.spice
 .temp 27
 .param vsup=1.8
@@ -15,19 +15,23 @@ V4 d4 0 pulse(0 {vsup} {16*slot} {edge} {edge} {16*slot-edge} {32*slot})
 V5 d5 0 pulse(0 {vsup} {32*slot} {edge} {edge} {32*slot-edge} {64*slot})
 Ibias vdd bias 0.96u
 Cbias bias 0 1p
-x1 vdd 0 d0 d1 d2 d3 d4 d5 bias 0 p n rng rng_b qen qen_b dac
+x1 vdd 0 d0 d1 d2 d3 d4 d5 bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b dac
 Vp p 0 0.6
 Vn n 0 0.6
 
 * gate loads of the gain core
-Crng rng 0 60f
-Crngb rng_b 0 60f
+Cen0 en0 0 60f
+Cen1 en1 0 60f
+Cen2 en2 0 60f
+Cen3 en3 0 60f
+Cen4 en4 0 60f
+Cen5 en5 0 60f
 Cqen qen 0 60f
 Cqenb qen_b 0 60f
 
 .control
 set num_threads=1
-save v(vdd) v(d3) v(d5) v(rng) v(rng_b) v(qen) v(qen_b)
+save v(vdd) v(d3) v(d4) v(d5) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(qen) v(qen_b)
 tran 1n 12.8u
 let supply = v(vdd)[0]
 let worst = 0
@@ -37,15 +41,20 @@ let wrong = 0
 let code = 0
 dowhile code < 64
   let t = (code + 0.95)*200n
-  meas tran vrng find v(rng) at=$&t
-  meas tran vrngb find v(rng_b) at=$&t
   meas tran vqen find v(qen) at=$&t
   meas tran vqenb find v(qen_b) at=$&t
-  * summed distance of the four outputs from their expected rails
-  let want_rng = (code >= 8)
-  let want_qen = (code >= 32)
-  let miss = abs(vrng - want_rng*supply) + abs(vrngb - (1 - want_rng)*supply)
-  let miss = miss + abs(vqen - want_qen*supply) + abs(vqenb - (1 - want_qen)*supply)
+  * summed distance of the eight outputs from their expected rails
+  let want_qen = (code >= 48)
+  let miss = abs(vqen - want_qen*supply) + abs(vqenb - (1 - want_qen)*supply)
+  let rest = code
+  let bit = 0
+  dowhile bit < 6
+    let want = (rest - 2*floor(rest/2))*(1 - want_qen)
+    let rest = floor(rest/2)
+    meas tran ven find v(en$&bit) at=$&t
+    let miss = miss + abs(ven - want*supply)
+    let bit = bit + 1
+  end
   if miss > 0.1*supply
     let wrong = wrong + 1
     echo "wrong level at code $&code"
@@ -59,7 +68,7 @@ let worst_mv = worst*1000
 echo "decode_wrong_codes = $&wrong"
 echo "decode_worst_level_mv = $&worst_mv"
 let half = supply/2
-meas tran t_rng_rise trig v(d3) val=$&half rise=1 targ v(rng) val=$&half rise=1
-meas tran t_qen_rise trig v(d5) val=$&half rise=1 targ v(qen) val=$&half rise=1
+meas tran t_en3_rise trig v(d3) val=$&half rise=1 targ v(en3) val=$&half rise=1
+meas tran t_qen_rise trig v(d4) val=$&half rise=2 targ v(qen) val=$&half rise=1
 .endc
 .end

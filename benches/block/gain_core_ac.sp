@@ -9,10 +9,15 @@
 Vdd vdd 0 {vsup}
 Vsa sa 0 {vsup-0.28}
 Ib vdd sb 1u
-Vrng rng 0 0
+Ven0 en0 0 {vsup}
+Ven1 en1 0 0
+Ven2 en2 0 0
+Ven3 en3 0 0
+Ven4 en4 0 0
+Ven5 en5 0 0
 Vqen qen 0 0
 Vqenb qen_b 0 {vsup}
-Xcore vdd 0 in_p in_n i_p i_n sa sb rng qen qen_b gain_core
+Xcore vdd 0 in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b gain_core
 
 * DAC halves and receiver model, 1 pF a side
 Ip in_p 0 dc {ia/2} ac 0.5

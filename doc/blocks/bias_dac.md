@@ -45,13 +45,14 @@ The bit drivers are a vdd inverter followed by two inverters whose PMOS source a
 
 ### Decode
 
-Static CMOS gates on vdd, beside the bit inverters, give the gain core its range and quad-enable signals: `rng_b` is a three-input NOR of d3, d4 and d5 (series PMOS stack), `rng` its inverse, `qen_b` an inverter on d5 of its own, so the bit driver stays unloaded, and `qen` its inverse. All are minimum size and rise in under 2 ns into 60 fF.
+Static CMOS gates on vdd, beside the bit inverters, give the gain core its group and quad enables. `qen_b` is a two-input NAND of d5 and d4 and `qen` its inverse. Each enable is then enk = dk and qen_b, a NAND and an inverter per bit (`MENBP[11:0]`, `MENBN[11:0]`, `MENP[5:0]`, `MENN[5:0]`). For bits 0 to 3 this is dk and not qen, and for the top two bits it reduces to en4 = d4 and not d5 and en5 = d5 and not d4. All devices are minimum size.
 
-| Code | rng | rng_b | qen | qen_b |
-|---|---|---|---|---|
-| 0 to 7 | 0 | 1 | 0 | 1 |
-| 8 to 31 | 1 | 0 | 0 | 1 |
-| 32 to 63 | 1 | 0 | 1 | 0 |
+| Code | en0 to en3 | en4 | en5 | qen | qen_b |
+|---|---|---|---|---|---|
+| 1 to 15 | d0 to d3 | 0 | 0 | 0 | 1 |
+| 16 to 31 | d0 to d3 | 1 | 0 | 0 | 1 |
+| 32 to 47 | d0 to d3 | 0 | 1 | 0 | 1 |
+| 48 to 63 | 0 | 0 | 0 | 1 | 0 |
 
 ### Pull-down
 
@@ -70,8 +71,8 @@ While the pull-down is on, an input node sits where its diode from S_A carries a
 | dac_bias | in | 0.96 uA from the bias, pin at 0.58 V (tt) |
 | start | in | from the bias. High: pull-downs on, R1 shorted. At vss in normal operation |
 | in_p, in_n | inout | sink N x 80 nA each, and about 0.8 uA more while `start` is high |
-| rng, rng_b | out | d3 or d4 or d5, and its inverse, vdd levels |
-| qen, qen_b | out | d5 and its inverse, vdd levels |
+| en0 to en5 | out | dk and not qen, vdd levels |
+| qen, qen_b | out | d5 and d4, and its inverse, vdd levels |
 
 ## Results
 
@@ -118,8 +119,8 @@ At ss_cold `start` reaches the pull-down's threshold only late in the ramp, so i
 | yr (V) | 0.143 | 0.131 | 0.156 | dac_dc |
 | in_p capacitance at code 1, pin 0.5 V (fF) | 65 | 68 | 61 | dac_cap |
 | sigma of (I_p - I_n)/(I_p + I_n), code 63, 30 samples, seed 7 (%) | 0.072 | | | dac_mismatch |
-| wrong decode levels, codes 0 to 63 | 0 | 0 | 0 | dac_decode |
-| rng and qen rise into 60 fF (ns) | 1.2 | 1.7 | 0.9 | dac_decode |
+| wrong decode levels, codes 0 to 63 (revision 3 decode) | 0 | 0 | 0 | dac_decode |
+| rng and qen rise into 60 fF, revision 3 decode (ns) | 1.2 | 1.7 | 0.9 | dac_decode |
 | pull-down on current, pin 0.3, 0.6, 1.3 V (uA) | 0.49, 0.82, 1.03 | 0.44, 0.70, 0.78 | 0.50, 0.88, 1.25 | dac_pulldown |
 | pull-down leakage into a pin at 1.3 V, start at vss (pA) | 0.004 | 0.0001 | 0.19 | dac_pulldown |
 
