@@ -2,14 +2,14 @@
 
 torus-vga is a current-mode variable-gain channel on SKY130 for the optical heart-rate receiver of a wrist-worn chip. A differential photocurrent enters a translinear gain core whose input current I_A is set by a 6-bit code in steps of 160 nA. The core copies the input's normalized signal x_i onto an output pair running at I_B = 1 uA, and an OTA with 800 kOhm of feedback per side turns that current into a differential voltage for the ADC. The current gain is I_B/I_A, from 6.25 at code 1 to 0.099 at code 63, and full scale (x = 1) is 0.8 V differential at tt.
 
-At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square, so the core keeps every loop device in that band at every code: a 1/8 input segment runs alone below code 8, the quad is bypassed below code 32, and the output pair drops three of its eight units when the quad is on.
+At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square, Below code 48 the core runs one 80 nA input unit per code step, from binary groups of 1 to 32 units, against an output set at the same current per square, so the gain holds at every code and corner. From code 48 an 8-unit group runs with the quad and a smaller output set. The schematic is revision 4, while the drawn layout and the results below are still revision 3.
 
 ```
  iref 1 uA --> bias --+-- sa_ref, start --> sa_regulator --> S_A (VDD - 0.28 V), I_B 1 uA into S_B
                       |
- d0..d5 -----> dac (2 x N x 80 nA sinks; rng = d3|d4|d5, qen = d5; start pull-down) <-- in_p / in_n <-- receiver
+ d0..d5 -----> dac (2 x N x 80 nA sinks; en0..en5, qen = d5 and d4; start pull-down) <-- in_p / in_n <-- receiver
                       |                                   |
-                      |    gain_core: input segments 1/8 + 7/8 -> quad pairs (bypassed below code 32) -> output pair
+                      |    gain_core: input groups B0..B5 (codes 1-47) or Q + quad pairs (48-63) -> output set O0 or O1
                       |                                                                                    | i_p / i_n
                       +-- vocm, biases --> ota + 2 x rfb (800 kOhm, C_f) --> out_p / out_n (2 pF each)
 ```
