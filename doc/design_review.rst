@@ -227,9 +227,10 @@ is not built yet, and the item stands in ``signoff/pending``.
        code 63 placed near 0.998 the gain at code 32 lands at 0.957 to 0.967 and the
        31 to 32 step is 6.3 to 7.3 % against a limit of twice its nominal 3.2 %.
      - blocks the own rows gain_every_code and gain_step_max at ff_hot
-     - Open. The B groups extend to B5 (32 units, codes 32 to 47, en5 = d5 and not
-       d4), and the quad range becomes 48 to 63 (qen = d5 and d4). Revision 3 as
-       built misses both rows at ff_hot (1.087 at code 7, a 31 to 32 step of 4.60
-       times its nominal), and both stand in ``signoff/pending``.
+     - The B groups extend to B5 (32 units, codes 32 to 47, en5 = d5 and not d4),
+       and the quad range becomes 48 to 63 (qen = d5 and d4). On the revision-4
+       schematic core the gain stays within 0.982 to 1.001 at every code and corner,
+       and the largest step is 1.68 times its nominal (47 to 48, ff_hot). The drawn
+       core is not redrawn yet, and stands in ``signoff/pending``.
      - gain_sweep bench at every corner (rows gain_every_code, gain_step_min,
        gain_step_max), step bench 47 to 48, bandwidth bench's node capacitance

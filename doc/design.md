@@ -62,10 +62,10 @@ Two circuit slips are kept as patches in `tests/faults/` and planted by the `[[f
 
 | Fault | Slip in `xschem/dac.sch` | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| range_decode_d3 | range decode reads rng = d4\|d5, so the 7/8 input segment stays off at codes 8 to 15 | gain_code8 (0.96 to 1.04) | 1.033 | 1.007 | 1.096 |
+| decode_bit3_qen | bit 3's enable loses its qen_b input, so en3 = d3 and group B3 stays on beside group Q at codes 56 to 63 | gain_code63 (0.96 to 1.04) | 0.978 | 1.003 | 0.955 |
 | bit5_sink_count | bit-5 unit sinks keep bit 4's range [15:0], so I_A at code 63 is 47 units | peak_error_code63 (at most 1.5 %) | 29.5 | 30.1 | 29.9 |
 
-With the range slip the 1/8 segment runs alone at code 8, at about 100 nA per square, the top of the band in which the slope holds, so the gain moves by only 3 % at tt and 1 % at ss_cold and leaves the row at ff_hot. The bit-5 slip also moves gain_code63 to 1.322 at tt. A 1:1.1 quad mirror was tried first as the model fault, with Mqcopy at L = 7.27 um in both the schematic and the layout script so that LVS still matched. It gave a peak error at code 63 of 0.15, 0.34 and 0.37 % at tt, ss_cold and ff_hot and a gain at code 63 of 1.003 at tt, well inside the rows, so it was not kept.
+With the bit-3 slip the eight B3 units share code 63's input current with group Q outside the quad, so the input side runs at half of Q's density. The gain moves by 2 % at tt and leaves the row only at ff_hot, where the slope changes most with density (revision-4 schematic core, `signoff run signoff/torus_vga.toml --only faults`). The bit-5 slip also moves gain_code63 to 1.322 at tt. A 1:1.1 quad mirror was tried first as the model fault, with Mqcopy at L = 7.27 um in both the schematic and the layout script so that LVS still matched. It gave a peak error at code 63 of 0.15, 0.34 and 0.37 % at tt, ss_cold and ff_hot and a gain at code 63 of 1.003 at tt, well inside the rows, so it was not kept.
 
 ## Simulation notes
 

@@ -180,4 +180,12 @@ The gain sweep over every code (bench `gain_sweep` of `signoff/torus_vga.toml`, 
 
 Cause: within each range of the code (1 to 7, 8 to 31 and 32 to 63) the input devices' density rises with the code by up to 7:1 while the output pair's stays fixed. At ff the kit's slope rises by about 4 % per e-fold of density, so the two slopes part by 8.7 %, 5.2 % and 4.1 % over the three ranges, which is the drift measured. The cause has not been checked on a block bench.
 
-Open: the own rows `gain_every_code` (0.96 to 1.04 at every code) and `gain_step_max` (no step more than twice its nominal) now hold the sweep at every corner and are missed at ff_hot, so both stand in `signoff/pending`. Revision 4 of the gain core, with binary input groups at one density for codes 1 to 47 and the quad range narrowed to 48 to 63, is the planned fix and is not built yet. No attempt at these rows is recorded yet.
+Fix: revision 4 of the gain core (`doc/blocks/gain_core.md`). Codes 1 to 47 run binary input groups B0 to B5, each switched at its gate, so every active input unit carries 80 nA at x_i = 0 at every code and the output set O0 sits at the same density. The quad runs only at codes 48 to 63 with group Q and the output set O1. On the schematic core the worst code is 0.989 (code 48) at tt, 0.995 (code 1) at ss_cold and 0.982 (code 48) at ff_hot, and the largest step is 1.42, 1.01 and 1.68 times its nominal (`signoff sim signoff/torus_vga.toml gain_sweep --corner CORNER`, schematic core). The own rows `gain_every_code` and `gain_step_max` are met at every corner. The drawn core is still revision 3, so these figures are not yet on the extracted layout.
+
+## Netlisting stopped without a message
+
+After the revision-4 decode was put into `xschem/dac.sch`, xschem exited with status 10 and an empty log, although the netlist it wrote looked right.
+
+Cause: one `lab_pin` line had been duplicated in the edit, and xschem stops on an overlapped instance. The message appears only with `-l logfile`.
+
+Fix: the duplicate was removed. When netlisting fails with an empty log, run xschem again with `-l`.
