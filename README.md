@@ -2,7 +2,7 @@
 
 torus-vga is a current-mode variable-gain channel on SKY130 for the optical heart-rate receiver of a wrist-worn chip. A differential photocurrent enters a translinear gain core whose input current I_A is set by a 6-bit code in steps of 160 nA. The core copies the input's normalized signal x_i onto an output pair running at I_B = 1 uA, and an OTA with 800 kOhm of feedback per side turns that current into a differential voltage for the ADC. The current gain is I_B/I_A, from 6.25 at code 1 to 0.099 at code 63, and full scale (x = 1) is 0.8 V differential at tt.
 
-At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square, Below code 48 the core runs one 80 nA input unit per code step, from binary groups of 1 to 32 units, against an output set at the same current per square, so the gain holds at every code and corner. From code 48 an 8-unit group runs with the quad and a smaller output set. The schematic is revision 4, while the drawn layout and the results below are still revision 3.
+At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square. Below code 48 the core runs one 80 nA input unit per code step, from binary groups of 1 to 32 units, against an output set at the same current per square, so the gain holds at every code and corner. From code 48 an 8-unit group runs with the quad and a smaller output set. This is revision 4 of the core. Its schematic is built and runs in the channel's sign-off, and the drawn layout is still revision 3.
 
 ```
  iref 1 uA --> bias --+-- sa_ref, start --> sa_regulator --> S_A (VDD - 0.28 V), I_B 1 uA into S_B
@@ -24,20 +24,21 @@ At code 63 the input devices reach moderate inversion, where their gate voltage 
 | d0..d5 | in | gain code N = 1 to 63 (d0 is the LSB), CMOS levels, I_A = N x 160 nA |
 | out_p, out_n | out | V(out_p) - V(out_n) = 0.8 V x_o around vocm = 0.85 V, for a 2 pF load per side |
 
-The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulator, ota, rfb), each the source of its block, wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads of the routes between the leaves. The gain core is drawn by the Magic script `layout/gain_core.tcl` and is simulated from its extracted layout. The gain-code register `rtl/gain_code.sv` drives d0..d5 and goes through the OpenROAD flow by `flow/gain_code.tcl`. The real-number model `model/torus_vga_model.sv`, with its tt parameters in `model/tt/`, serves the chip's simulations. Each block's design note is in `doc/blocks/`.
+The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulator, ota, rfb), each the source of its block, wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads of the routes between the leaves. The gain core is drawn by the Magic script `layout/gain_core.tcl`, which still draws revision 3, so the channel simulates the core's revision-4 schematic until it is redrawn. The gain-code register `rtl/gain_code.sv` drives d0..d5 and goes through the OpenROAD flow by `flow/gain_code.tcl`. The real-number model `model/torus_vga_model.sv`, with its tt parameters in `model/tt/`, serves the chip's simulations. Each block's design note is in `doc/blocks/`.
 
 ## Results
 
-`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout (capacitance only) and every other leaf as its schematic with junction areas and estimated wire loads. Every binding row is met, every own row but the two gain-sweep rows below is met, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` (kind analog, the drawn core's DRC, LVS, extraction and peak error, with the planted layout fault) ends in SIGNOFF PASS at 15,615 um2.
+`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with every leaf, the revision-4 gain core included, as its schematic with junction areas and estimated wire loads. It ends in SIGNOFF PASS: every binding row and every own row is met, the gain over I_B/I_A stays within 0.982 to 1.001 at every code and corner, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. The drawn core is still revision 3, so `signoff run signoff/gain_core.toml` ends in SIGNOFF OPEN with its LVS, extraction, peak error and layout fault in `signoff/pending`, and the rows that the specification sets on the extracted core are met on the schematic only.
 
-| Main figure | Limit | tt | ss_cold | ff_hot |
+| Main figure (schematic core, `.ci/run`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.30 | 0.11 | 0.15 |
-| -3 dB bandwidth, code 1 (kHz) | >= 50 | 73.1 | 76.6 | 71.4 |
-| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.82 | | |
-| Model against transistors, code 63 (pp) | <= 0.3 | 0.061 | | |
+| Gain over I_B/I_A, worst of codes 1 to 63 | 0.96 to 1.04 | 0.989 | 0.995 | 0.982 |
+| -3 dB bandwidth, code 1 (kHz) | >= 50 | 74.6 | 77.9 | 73.2 |
+| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.93 | | |
+| Model against transistors, code 63 (pp) | <= 0.3 | 0.059 | | |
 
-The datasheet, `doc/datasheet.md`, lists every row with its value at each corner, its source and its run, with the curves. Two stretch rows are unmet: the quad improvement (4.85 at tt and 3.61 at ss_cold, against 5) and the offset sigma (0.82 %, against 0.5 %). Between the specification's gain codes the gain drifts to 1.087 at code 7 at ff_hot, and the step from code 31 to 32 is 4.60 times its nominal there. The own rows gain_every_code and gain_step_max, which hold every code, are therefore missed at ff_hot, so `signoff run signoff/torus_vga.toml` ends in SIGNOFF OPEN with both in `signoff/pending` (`doc/failures.md`).
+The datasheet, `doc/datasheet.md`, lists every row with its value at each corner and its run, with the curves. Two stretch rows are unmet: the quad improvement (4.91 at tt and 3.68 at ss_cold, against 5) and the offset sigma (0.93 %, against 0.5 %).
 
 ## Use
 

@@ -30,55 +30,55 @@ The three corners of sign-off are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -10
 
 ## Results
 
-Every figure below is from `signoff run signoff/torus_vga.toml`, which ends in SIGNOFF PASS. In that run the gain core is its extracted layout (capacitance only) and every other block is its schematic with junction areas and estimated wire loads. "Extracted core" below means such a run of the whole channel. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model row compares the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register.
-
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.30 | 0.11 | 0.15 | extracted core |
-| Gain over I_B/I_A, code 1 | 0.96 to 1.04 | 0.994 | 0.991 | 1.000 | extracted core |
-| Gain over I_B/I_A, code 8 | 0.96 to 1.04 | 1.002 | 0.996 | 1.011 | extracted core |
-| Gain over I_B/I_A, code 63 | 0.96 to 1.04 | 0.995 | 1.000 | 0.997 | extracted core |
-| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.82 | | | extracted core |
-| -3 dB bandwidth, code 1 (kHz) | >= 50 | 73.1 | 76.6 | 71.4 | extracted core |
-| OTA differential phase margin into 2 pF (deg) | >= 55 | 85 | 95 | 71 | extracted core |
-| OTA common-mode phase margin into 2 pF (deg) | >= 55 | 82 | 82 | 81 | extracted core |
-| Supply current, code 63 (uA) | <= 110 | 56.5 | | | extracted core |
-| Model against transistors, code 63 (pp) | <= 0.3 | 0.061 | | | model and extracted core |
-| Whole channel, 0.8 FS 200 Hz sine, code 63 (% FS) | <= 2.0 | 0.31 | 0.11 | 0.17 | extracted core |
-| Start-up settling (us) | <= 100 | 24.3 | 27.3 | 23.2 | extracted core |
-| Logic bench failures | 0 | 0 | | | RTL and model |
-| Unknown outputs after reset | 0 | 0 | | | RTL |
-| Setup slack, slow and fast Liberty, 5 % derate (ns) | >= 0 | 75.5 | | | routed register |
-| Hold slack, slow and fast Liberty, 5 % derate (ns) | >= 0 | 0.223 | | | routed register |
-| Routing and DRC violations | 0 | 0 | | | routed register |
-| Quad improvement, code 63 (stretch) | >= 5 | 4.85 | 3.61 | 24.0 | extracted core |
-| Offset sigma, code 63 (stretch, % FS) | <= 0.5 | 0.82 | | | extracted core |
-
-Both stretch rows are unmet. The quad improves the peak error by 4.85 times at tt and 3.61 times at ss_cold, against the stretch goal of 5. At ss_cold the core without the quad is already good (0.39 % FS), so the ratio is small there. The offset sigma of 0.82 % misses the stretch goal of 0.5 %.
-
-The project's own rows, from the same run:
+Every figure below is from `signoff run signoff/torus_vga.toml` on revision 4 of the gain core, as run by `.ci/run` on a clean clone, which ends in SIGNOFF PASS. In that run every block, the gain core included, is its schematic with junction areas and estimated wire loads, because the drawn core is still revision 3 (see Drawn core). The rows that the specification sets on the extracted core (peak error, offset and bandwidth) are therefore met on the schematic only, and the drawn core stands in `signoff/pending` until it is redrawn. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model rows compare the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register. Offset rows are the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Smallest V_DS - V_dsat, codes 1, 7, 8, 31, 32, 63, x_i = 0 and +-0.8 (mV) | >= 0 | 80.2 | 16.4 | 86.6 |
-| I_B/I_A against nominal, codes 1, 8, 63 (%) | <= 0.5 | 0.06 | 0.16 | 0.15 |
-| OTA second stage V_DS - V_dsat at x_i = +-1, code 63 (mV) | >= 0 | 362 | 225 | 407 |
-| Input-node capacitance at code 1, with the receiver's 1 pF (pF) | <= 4.0 | 3.05 | 3.14 | 2.98 |
-| Offset sigma, code 1, 30 samples (% FS) | <= 3.0 | 1.04 | | |
-| Output level after start-up (mV off) | <= 50 | 8.0 | 4.7 | 11.3 |
-| S_A regulator phase margin, codes 1 / 8 / 63 (deg) | >= 55 | 77 / 79 / 85 | 77 / 80 / 85 | 78 / 79 / 85 |
-| Code steps up, 1 to 63, 7 to 8, 15 to 16, 31 to 32, 47 to 48, settling (us) | <= 100 | 6.5 | 8.2 | 5.4 |
-| Code steps down, 63 to 1, 8 to 7, 16 to 15, 32 to 31, 48 to 47, settling (us) | <= 100 | 19.8 | 20.1 | 18.8 |
-| Output common mode after a code step (mV from vocm) | <= 50 | 4.0 | 3.4 | 4.8 |
-| Overload recovery, x_i = +-1.5 for 1 ms, codes 1 and 63 (us) | <= 100 | 46.8 | 53.8 | 39.8 |
-| Model with the committed tt parameters, code 63 (pp) | <= 0.3 | 0.061 | | |
-| Gain over I_B/I_A at the worst of codes 1 to 63 | 0.96 to 1.04 | 1.025 (code 7) | 0.978 (code 3) | 1.087 (code 7), missed |
-| Smallest step from code N to N + 1, over its nominal | >= 0 | 0.95 | 0.26 | 0.92 |
-| Largest step from code N to N + 1, over its nominal | <= 2 | 1.97 | 1.03 | 4.60 (31 to 32), missed |
+| peak_error_code63 | <= 1.5 | 0.296 | 0.106 | 0.146 |
+| gain_code1 | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.986 |
+| gain_code8 | >= 0.96 and <= 1.04 | 0.996 | 0.999 | 0.995 |
+| gain_code63 | >= 0.96 and <= 1.04 | 0.995 | 1 | 0.997 |
+| offset_sigma | <= 1 | 0.93 |  |  |
+| bandwidth_code1 | >= 50 | 74.6 | 77.9 | 73.2 |
+| phase_margin | >= 55 | 86.2 | 91.7 | 72.7 |
+| supply_current_code63 | <= 110 | 56.5 |  |  |
+| model_agreement | <= 0.3 | 0.0592 |  |  |
+| quad_improvement (stretch) | >= 5 | 4.91 | 3.68 | 24.6 |
+| offset_sigma_stretch (stretch) | <= 0.5 | 0.93 |  |  |
+| function_tt | <= 2 | 0.312 | 0.106 | 0.167 |
+| function | <= 2 | 0.312 | 0.106 | 0.167 |
+| cm_phase_margin | >= 55 | 81.9 | 81.7 | 81.5 |
+| startup | <= 100 | 24.7 | 27.1 | 23.4 |
+| logic_bench | <= 0 | 0 |  |  |
+| logic_reset | <= 0 | 0 |  |  |
+| flow_setup_slack | >= 0 | 75.5 |  |  |
+| flow_hold_slack | >= 0 | 0.223 |  |  |
+| flow_violations | <= 0 | 0 |  |  |
+| headroom | >= 0 | 80.2 | 16.4 | 86.6 |
+| current_ratio | <= 0.5 | 0.103 | 0.159 | 0.194 |
+| swing_margin | >= 0 | 361.7 | 225.0 | 407.3 |
+| gain_every_code | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.982 |
+| gain_step_min | >= 0 | 0.951 | 0.916 | 0.935 |
+| gain_step_max | <= 2 | 1.42 | 1.01 | 1.68 |
+| node_capacitance | <= 4 | 2.97 | 3.06 | 2.89 |
+| offset_sigma_code1 | <= 3 | 1.48 |  |  |
+| startup_level | <= 50 | 5.79 | 4.21 | 7.03 |
+| sa_phase_margin_code1 | >= 55 | 77.5 | 77.4 | 77.8 |
+| sa_phase_margin_code8 | >= 55 | 80.0 | 80.4 | 79.8 |
+| sa_phase_margin_code63 | >= 55 | 85.3 | 85.5 | 85.1 |
+| code_step_up | <= 100 | 4.63 | 6.17 | 3.83 |
+| code_step_down | <= 100 | 18.8 | 19.4 | 17.7 |
+| code_step_level | <= 50 | 3.99 | 3.36 | 4.81 |
+| model_committed | <= 0.3 | 0.0641 |  |  |
+| overload_recovery | <= 100 | 48.2 | 55.7 | 39.8 |
 
-The last three rows are from the gain_sweep bench of `signoff run signoff/torus_vga.toml` (extracted core), which prints the worst code as worst_code. The two that are missed at ff_hot stand in `signoff/pending`.
+The first eleven rows are the specification's, followed by its whole-channel, start-up and logic rows, and then the project's own rows. The units are those of `signoff/torus_vga.toml` (% FS, kHz, deg, uA, us, mV, pp, ns).
 
-The drawn gain core has its own sign-off, `signoff run signoff/gain_core.toml`, which ends in SIGNOFF PASS: DRC in the kit's KLayout deck and in Magic, LVS in netgen, and the core's peak error at code 63 with ideal neighbours. It is 15,615 um2.
+Both stretch rows are unmet. The quad improves the peak error by 4.91 times at tt and 3.68 times at ss_cold, against the stretch goal of 5, and the offset sigma is 0.93 % against 0.5 %. Revision 4 has not yet placed the code-63 gain for linearity or enlarged the code-63 loop for offset.
+
+The gain over I_B/I_A stays within 0.982 to 1.001 at every code from 1 to 63 at every corner (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.68 times its nominal, from code 47 to 48 at ff_hot, where the quad range starts.
+
+The curves below are revision 3's, from the run datasheet (`benches/datasheet.toml`) on the extracted revision-3 core, and are not yet redrawn for revision 4.
 
 ## Linearity
 
@@ -118,6 +118,8 @@ When x_i goes beyond +-1, the input node on the side whose current would reverse
 ## Drawn core
 
 ![drawn gain core](plots/gain_core_layout.png)
+
+The drawing is still revision 3 of the core (a 1/8 and a 7/8 input segment, the quad from code 32), so it no longer matches the revision-4 schematic, and `signoff run signoff/gain_core.toml` ends in SIGNOFF OPEN with its LVS, extraction, peak error and layout fault in `signoff/pending`. The figures in this section are revision 3's.
 
 The gain core is drawn by `layout/gain_core.tcl` (`make layout`, rendered by `make layout-plot`). Its matched rows hold the input segments, the quad and the output pair as common-centroid units with dummies, each PMOS pair in its own n-well tied to the pair's common source. It covers 15,615 um2 and passes DRC and LVS in `signoff run signoff/gain_core.toml`. Its floorplan is described in `doc/blocks/gain_core_layout.md`.
 
