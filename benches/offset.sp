@@ -1,4 +1,4 @@
-* torus-vga output offset at code 63, and at code 1 where only the 1/8 segment runs
+* torus-vga output offset at code 63, and at code 1 where only input group B0 runs
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/code.spice

@@ -11,7 +11,8 @@ the locked limits (R13 to R19), which led to revision 3 of the gain cell that is
 built here: switched input segments, a quad bypassed below code 32 and an output
 pair that follows the quad enable. Revision 3 as built was read by one more
 reviewer who had no part in it (R20 to R23). Revision 4 of the plan, which
-holds the gain at every code, was read by one more such reviewer (R24).
+holds the gain at every code, was read by one more such reviewer (R24), and
+revision 4 as built by another (R27 and R28).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -234,3 +235,18 @@ is not built yet, and the item stands in ``signoff/pending``.
        core is not redrawn yet, and stands in ``signoff/pending``.
      - gain_sweep bench at every corner (rows gain_every_code, gain_step_min,
        gain_step_max), step bench 47 to 48, bandwidth bench's node capacitance
+   * - R27
+     - The offset bench's title and the offset_sigma_code1 row still said that only
+       the 1/8 input segment runs at code 1. Revision 4 runs group B0 alone there.
+     - cosmetic
+     - Both texts name group B0. The bench was already at code 1.
+     - none
+   * - R28
+     - The planted decode fault decode_bit3_qen puts group B3 beside group Q at code
+       63, which halves the input density there, and moves gain_code63 to 0.978 at tt
+       and 1.003 at ss_cold, so it is caught only at ff_hot (0.955).
+     - degrades margin
+     - Open. The fault is caught, but thinly. A row on which every corner fails (the
+       step from code 55 to 56 should then raise the gain, against gain_step_min) is
+       not yet tried.
+     - faults check of ``signoff/torus_vga.toml`` at every corner
