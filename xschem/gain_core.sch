@@ -7,7 +7,7 @@ E {}
 T {torus-vga gain core: binary input groups, group Q, correction quad, output sets} -640 -1560 0 0 0.5 0.5 {}
 T {branch 1 (G1 = in_p, H1 = h_p, P1 = p_p)} 0 -1460 0 0 0.4 0.4 {}
 T {branch 2 (G2 = in_n, H2 = h_n, P2 = p_n), the mirror image of branch 1} 0 100 0 0 0.4 0.4 {}
-T {every loop unit is W/L 17.69/2.83, the same device everywhere} -640 -1500 0 0 0.25 0.25 {}
+T {every loop device has the unit W/L 17.69/2.83 (6.25), the code-63 loop at four times the area} -640 -1500 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -760 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -720 0 0 {name=p3 lab=in_p}
@@ -65,14 +65,14 @@ C {lab_pin.sym} 1220 -1330 0 1 {name=l222 lab=sa}
 C {lab_pin.sym} 1220 -1300 0 1 {name=l223 lab=sa}
 C {lab_pin.sym} 1220 -1270 0 1 {name=l224 lab=in_p}
 T {B5, 32 units for d5} 1160 -1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -1300 0 0 {name=Minputq_p[7:0] W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -1300 0 0 {name=Minputq_p[7:0] W=35.38 L=5.66 nf=1}
 C {lab_pin.sym} 1420 -1300 0 0 {name=l225 lab=qgate_p}
 C {lab_pin.sym} 1460 -1330 0 1 {name=l226 lab=sa}
 C {lab_pin.sym} 1460 -1300 0 1 {name=l227 lab=sa}
 C {lab_pin.sym} 1460 -1270 0 1 {name=l228 lab=in_p}
 T {Q, 8 units at codes 48 to 63:
-77 to 100 nA per square, where
-the quad takes over} 1400 -1240 0 0 0.2 0.2 {}
+77 to 100 nA per square, where the
+quad takes over. 200 um2 each for offset} 1400 -1240 0 0 0.2 0.2 {}
 
 T {gate switches} 0 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -760 0 0 {name=Mjoin_p[5:0] W=1 L=0.15 nf=1}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 500 -610 0 1 {name=l244 lab=qgate_p}
 T {the same pair for Q} 440 -580 0 0 0.2 0.2 {}
 
 T {quad tail replica} 760 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -700 0 0 {name=Mreplica_p W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -700 0 0 {name=Mreplica_p W=35.38 L=5.66 nf=1}
 C {lab_pin.sym} 740 -700 0 0 {name=l17 lab=rgate_p}
 C {lab_pin.sym} 780 -730 0 1 {name=l18 lab=sa}
 C {lab_pin.sym} 780 -700 0 1 {name=l19 lab=sa}
 C {lab_pin.sym} 780 -670 0 1 {name=l20 lab=replica_p}
-T {one input unit: I1/8
+T {one Q unit: I1/8
 at codes 48 to 63} 720 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -760 0 0 {name=Mrgate_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 940 -760 0 0 {name=l21 lab=qen}
@@ -156,32 +156,32 @@ into P1, W/L 400 keeps it in
 saturation at 0.28 V of V_SD} 1560 -700 0 0 0.2 0.2 {}
 
 T {correction quad pair QA} 1860 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=Msmall_p[7:0] W=18.62 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=Msmall_p[7:0] W=44.22 L=5.66 nf=1}
 C {lab_pin.sym} 1880 -640 0 0 {name=l49 lab=in_p}
 C {lab_pin.sym} 1920 -670 0 1 {name=l50 lab=p_p}
 C {lab_pin.sym} 1920 -640 0 1 {name=l51 lab=p_p}
 C {lab_pin.sym} 1920 -610 0 1 {name=l52 lab=small_p}
-T {small device: 8 units 5 % wider than
-the input unit, k = 0.95, set by the
-peak error at code 63 at all corners} 1860 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -640 0 0 {name=Mlarge_p[7:0] W=35.5 L=1.42 nf=1}
+T {small device: 8 devices 25 % wider than
+a Q unit, k = 0.8, set with O1 by the quad
+improvement at code 63 at all corners} 1860 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -640 0 0 {name=Mlarge_p[7:0] W=71 L=2.84 nf=1}
 C {lab_pin.sym} 2120 -640 0 0 {name=l53 lab=h_p}
 C {lab_pin.sym} 2160 -670 0 1 {name=l54 lab=p_p}
 C {lab_pin.sym} 2160 -640 0 1 {name=l55 lab=p_p}
 C {lab_pin.sym} 2160 -610 0 1 {name=l56 lab=h_p}
 T {large device: W/L 200, a quarter
 of the input density (c k = 1/4)} 2100 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -460 0 0 {name=Mqmirror_p W=24 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -460 0 0 {name=Mqmirror_p W=48 L=16 nf=1}
 C {lab_pin.sym} 1880 -460 0 0 {name=l57 lab=small_p}
 C {lab_pin.sym} 1920 -490 0 1 {name=l58 lab=small_p}
 C {lab_pin.sym} 1920 -460 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1920 -430 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -460 0 0 {name=Mqcopy_p W=24 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 -460 0 0 {name=Mqcopy_p W=48 L=16 nf=1}
 C {lab_pin.sym} 2120 -460 0 0 {name=l61 lab=small_p}
 C {lab_pin.sym} 2160 -490 0 1 {name=l62 lab=h_p}
 C {lab_pin.sym} 2160 -460 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2160 -430 0 1 {name=l64 lab=vss}
-T {1:1 mirror, 192 um2 for offset, overdrive
+T {1:1 mirror, 768 um2 for offset, overdrive
 0.15 V at 9 uA leaves room at H = 0.28 V} 1860 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -760 0 0 {name=Mbypass_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2380 -760 0 0 {name=l65 lab=qen_b}
@@ -198,28 +198,45 @@ well both follow G, so the quad's
 gates add nothing to G.} 2360 -580 0 0 0.2 0.2 {}
 
 T {output sets} 2660 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -700 0 0 {name=Moutput_p[4:0] W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} 2680 -700 0 0 {name=l73 lab=h_p}
-C {lab_pin.sym} 2720 -730 0 1 {name=l74 lab=sb}
-C {lab_pin.sym} 2720 -700 0 1 {name=l75 lab=sb}
-C {lab_pin.sym} 2720 -670 0 1 {name=l76 lab=i_p}
-T {5 units, O1 alone at codes 48 to 63:
-16 nA per square for the code-63 gain} 2660 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -700 0 0 {name=Moutseg_p W=22.11 L=2.83 nf=1}
-C {lab_pin.sym} 2920 -700 0 0 {name=l77 lab=h_p}
-C {lab_pin.sym} 2960 -730 0 1 {name=l78 lab=sb}
-C {lab_pin.sym} 2960 -700 0 1 {name=l79 lab=sb}
-C {lab_pin.sym} 2960 -670 0 1 {name=l80 lab=segment_p}
-T {1.25 units at the unit L, so O0 is
-6.25 units at 12.8 nA per square,
-the density of every input unit} 2900 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 -760 0 0 {name=Moutswitch_p W=8 L=0.15 nf=1}
-C {lab_pin.sym} 3160 -760 0 0 {name=l81 lab=qen_b}
-C {lab_pin.sym} 3200 -790 0 1 {name=l82 lab=segment_p}
-C {lab_pin.sym} 3200 -760 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 3200 -730 0 1 {name=l84 lab=i_p}
-T {wide, so the segment's V_SD
-stays with the pair's at ss_cold} 3140 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -700 0 0 {name=Moutput_p[4:0] W=44.22 L=5.66 nf=1}
+C {lab_pin.sym} 2680 -700 0 0 {name=l400 lab=ogate_p}
+C {lab_pin.sym} 2720 -730 0 1 {name=l401 lab=sb}
+C {lab_pin.sym} 2720 -700 0 1 {name=l402 lab=sb}
+C {lab_pin.sym} 2720 -670 0 1 {name=l403 lab=i_p}
+T {O1, 5 devices at codes 48 to 63, 250 um2
+each for offset, at 12.8 nA per square like
+O0. Their width places the code-63 gain} 2660 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -760 0 0 {name=Moutjoin_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2920 -760 0 0 {name=l404 lab=qen}
+C {lab_pin.sym} 2960 -790 0 1 {name=l405 lab=ogate_p}
+C {lab_pin.sym} 2960 -760 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 2960 -730 0 1 {name=l407 lab=h_p}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -640 0 0 {name=Moutpark_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2920 -640 0 0 {name=l408 lab=qen}
+C {lab_pin.sym} 2960 -670 0 1 {name=l409 lab=sb}
+C {lab_pin.sym} 2960 -640 0 1 {name=l410 lab=sb}
+C {lab_pin.sym} 2960 -610 0 1 {name=l411 lab=ogate_p}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 -700 0 0 {name=Mzero_p[4:0] W=22.11 L=2.83 nf=1}
+C {lab_pin.sym} 3160 -700 0 0 {name=l412 lab=zgate_p}
+C {lab_pin.sym} 3200 -730 0 1 {name=l413 lab=sb}
+C {lab_pin.sym} 3200 -700 0 1 {name=l414 lab=sb}
+C {lab_pin.sym} 3200 -670 0 1 {name=l415 lab=i_p}
+T {O0, 5 units of 1.25 unit widths at
+the unit L: 6.25 units at 12.8 nA per
+square, the density of every input unit} 3140 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 -760 0 0 {name=Mzjoin_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 3400 -760 0 0 {name=l416 lab=qen_b}
+C {lab_pin.sym} 3440 -790 0 1 {name=l417 lab=zgate_p}
+C {lab_pin.sym} 3440 -760 0 1 {name=l418 lab=vss}
+C {lab_pin.sym} 3440 -730 0 1 {name=l419 lab=h_p}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 -640 0 0 {name=Mzpark_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 3400 -640 0 0 {name=l420 lab=qen_b}
+C {lab_pin.sym} 3440 -670 0 1 {name=l421 lab=sb}
+C {lab_pin.sym} 3440 -640 0 1 {name=l422 lab=sb}
+C {lab_pin.sym} 3440 -610 0 1 {name=l423 lab=zgate_p}
+T {Each set is switched at its gate like
+the input groups, so the set that is
+off adds no gate to H} 3380 -580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Minput0_n W=17.69 L=2.83 nf=1}
 C {lab_pin.sym} -20 900 0 0 {name=l301 lab=gate0_n}
@@ -251,7 +268,7 @@ C {lab_pin.sym} 1180 900 0 0 {name=l321 lab=gate5_n}
 C {lab_pin.sym} 1220 870 0 1 {name=l322 lab=sa}
 C {lab_pin.sym} 1220 900 0 1 {name=l323 lab=sa}
 C {lab_pin.sym} 1220 930 0 1 {name=l324 lab=in_n}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 900 0 0 {name=Minputq_n[7:0] W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 900 0 0 {name=Minputq_n[7:0] W=35.38 L=5.66 nf=1}
 C {lab_pin.sym} 1420 900 0 0 {name=l325 lab=qgate_n}
 C {lab_pin.sym} 1460 870 0 1 {name=l326 lab=sa}
 C {lab_pin.sym} 1460 900 0 1 {name=l327 lab=sa}
@@ -277,7 +294,7 @@ C {lab_pin.sym} 500 330 0 1 {name=l342 lab=sa}
 C {lab_pin.sym} 500 360 0 1 {name=l343 lab=sa}
 C {lab_pin.sym} 500 390 0 1 {name=l344 lab=qgate_n}
 
-C {sky130_fd_pr/pfet_01v8.sym} 760 300 0 0 {name=Mreplica_n W=17.69 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 760 300 0 0 {name=Mreplica_n W=35.38 L=5.66 nf=1}
 C {lab_pin.sym} 740 300 0 0 {name=l117 lab=rgate_n}
 C {lab_pin.sym} 780 270 0 1 {name=l118 lab=sa}
 C {lab_pin.sym} 780 300 0 1 {name=l119 lab=sa}
@@ -319,22 +336,22 @@ C {lab_pin.sym} 1620 240 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1620 270 0 1 {name=l148 lab=p_n}
 
 T {correction quad pair QB} 1860 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 360 0 0 {name=Msmall_n[7:0] W=18.62 L=2.83 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 360 0 0 {name=Msmall_n[7:0] W=44.22 L=5.66 nf=1}
 C {lab_pin.sym} 1880 360 0 0 {name=l149 lab=in_n}
 C {lab_pin.sym} 1920 330 0 1 {name=l150 lab=p_n}
 C {lab_pin.sym} 1920 360 0 1 {name=l151 lab=p_n}
 C {lab_pin.sym} 1920 390 0 1 {name=l152 lab=small_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 360 0 0 {name=Mlarge_n[7:0] W=35.5 L=1.42 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 360 0 0 {name=Mlarge_n[7:0] W=71 L=2.84 nf=1}
 C {lab_pin.sym} 2120 360 0 0 {name=l153 lab=h_n}
 C {lab_pin.sym} 2160 330 0 1 {name=l154 lab=p_n}
 C {lab_pin.sym} 2160 360 0 1 {name=l155 lab=p_n}
 C {lab_pin.sym} 2160 390 0 1 {name=l156 lab=h_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 540 0 0 {name=Mqmirror_n W=24 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 540 0 0 {name=Mqmirror_n W=48 L=16 nf=1}
 C {lab_pin.sym} 1880 540 0 0 {name=l157 lab=small_n}
 C {lab_pin.sym} 1920 510 0 1 {name=l158 lab=small_n}
 C {lab_pin.sym} 1920 540 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1920 570 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 540 0 0 {name=Mqcopy_n W=24 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 540 0 0 {name=Mqcopy_n W=48 L=16 nf=1}
 C {lab_pin.sym} 2120 540 0 0 {name=l161 lab=small_n}
 C {lab_pin.sym} 2160 510 0 1 {name=l162 lab=h_n}
 C {lab_pin.sym} 2160 540 0 1 {name=l163 lab=vss}
@@ -350,18 +367,33 @@ C {lab_pin.sym} 2420 330 0 1 {name=l170 lab=p_n}
 C {lab_pin.sym} 2420 360 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2420 390 0 1 {name=l172 lab=in_n}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=Moutput_n[4:0] W=17.69 L=2.83 nf=1}
-C {lab_pin.sym} 2680 300 0 0 {name=l173 lab=h_n}
-C {lab_pin.sym} 2720 270 0 1 {name=l174 lab=sb}
-C {lab_pin.sym} 2720 300 0 1 {name=l175 lab=sb}
-C {lab_pin.sym} 2720 330 0 1 {name=l176 lab=i_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 300 0 0 {name=Moutseg_n W=22.11 L=2.83 nf=1}
-C {lab_pin.sym} 2920 300 0 0 {name=l177 lab=h_n}
-C {lab_pin.sym} 2960 270 0 1 {name=l178 lab=sb}
-C {lab_pin.sym} 2960 300 0 1 {name=l179 lab=sb}
-C {lab_pin.sym} 2960 330 0 1 {name=l180 lab=segment_n}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 240 0 0 {name=Moutswitch_n W=8 L=0.15 nf=1}
-C {lab_pin.sym} 3160 240 0 0 {name=l181 lab=qen_b}
-C {lab_pin.sym} 3200 210 0 1 {name=l182 lab=segment_n}
-C {lab_pin.sym} 3200 240 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 3200 270 0 1 {name=l184 lab=i_n}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=Moutput_n[4:0] W=44.22 L=5.66 nf=1}
+C {lab_pin.sym} 2680 300 0 0 {name=l440 lab=ogate_n}
+C {lab_pin.sym} 2720 270 0 1 {name=l441 lab=sb}
+C {lab_pin.sym} 2720 300 0 1 {name=l442 lab=sb}
+C {lab_pin.sym} 2720 330 0 1 {name=l443 lab=i_n}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 240 0 0 {name=Moutjoin_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2920 240 0 0 {name=l444 lab=qen}
+C {lab_pin.sym} 2960 210 0 1 {name=l445 lab=ogate_n}
+C {lab_pin.sym} 2960 240 0 1 {name=l446 lab=vss}
+C {lab_pin.sym} 2960 270 0 1 {name=l447 lab=h_n}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 360 0 0 {name=Moutpark_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2920 360 0 0 {name=l448 lab=qen}
+C {lab_pin.sym} 2960 330 0 1 {name=l449 lab=sb}
+C {lab_pin.sym} 2960 360 0 1 {name=l450 lab=sb}
+C {lab_pin.sym} 2960 390 0 1 {name=l451 lab=ogate_n}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 300 0 0 {name=Mzero_n[4:0] W=22.11 L=2.83 nf=1}
+C {lab_pin.sym} 3160 300 0 0 {name=l452 lab=zgate_n}
+C {lab_pin.sym} 3200 270 0 1 {name=l453 lab=sb}
+C {lab_pin.sym} 3200 300 0 1 {name=l454 lab=sb}
+C {lab_pin.sym} 3200 330 0 1 {name=l455 lab=i_n}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 240 0 0 {name=Mzjoin_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 3400 240 0 0 {name=l456 lab=qen_b}
+C {lab_pin.sym} 3440 210 0 1 {name=l457 lab=zgate_n}
+C {lab_pin.sym} 3440 240 0 1 {name=l458 lab=vss}
+C {lab_pin.sym} 3440 270 0 1 {name=l459 lab=h_n}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 360 0 0 {name=Mzpark_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 3400 360 0 0 {name=l460 lab=qen_b}
+C {lab_pin.sym} 3440 330 0 1 {name=l461 lab=sb}
+C {lab_pin.sym} 3440 360 0 1 {name=l462 lab=sb}
+C {lab_pin.sym} 3440 390 0 1 {name=l463 lab=zgate_n}
