@@ -38,10 +38,11 @@ proc read_file {path} {
 
 # transistor runs
 #
-# Offset, output common mode and gain at both ends of each code range, the
-# bandwidth at code 1 and the linearity triangle at code 63, all on the netlists
-# that signoff gives.
-set codes {1 7 8 31 32 63}
+# Offset, output common mode and gain at both ends of each code range (1 to 47
+# on the binary groups, 48 to 63 on group Q with the quad), the bandwidth at
+# code 1 and the linearity triangle at code 63, all on the netlists that signoff
+# gives.
+set codes {1 47 48 63}
 set deck [list "* torus-vga model fit runs"]
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice torus_vga.spice]] {
     lappend deck ".include $path"
@@ -109,16 +110,13 @@ set parameters [dict create \
     RESISTANCE [dict get $figures resistance_code63] \
     COMMON_MODE [dict get $figures common_mode_code63] \
     GAIN_CODE1 [dict get $figures ratio_code1] \
-    GAIN_CODE7 [dict get $figures ratio_code7] \
-    GAIN_CODE8 [dict get $figures ratio_code8] \
-    GAIN_CODE31 [dict get $figures ratio_code31] \
-    GAIN_CODE32 [dict get $figures ratio_code32] \
+    GAIN_CODE47 [dict get $figures ratio_code47] \
+    GAIN_CODE48 [dict get $figures ratio_code48] \
     GAIN_CODE63 [dict get $figures ratio_code63] \
-    OFFSET_LOW [dict get $figures offset_code1] \
-    OFFSET_MIDDLE [dict get $figures offset_code8] \
-    OFFSET_HIGH [dict get $figures offset_code63] \
+    OFFSET_BINARY [dict get $figures offset_code1] \
+    OFFSET_QUAD [dict get $figures offset_code63] \
     POLE_HZ [dict get $figures f3db_hz]]
-set residual [fit::residual $inputs $outputs [dict get $parameters GAIN_CODE63] [dict get $parameters OFFSET_HIGH]]
+set residual [fit::residual $inputs $outputs [dict get $parameters GAIN_CODE63] [dict get $parameters OFFSET_QUAD]]
 if {[catch {fit::series $inputs $residual} series]} {
     fail $series
 }
@@ -132,10 +130,18 @@ dict for {name value} $parameters {
 
 # model runs
 #
-# The same triangle in Icarus and in Verilator, and code 0 against code 1. The
-# output is read back through R_f of the parameter file, as the deck reads it.
+# The same triangle in Icarus and in Verilator, code 0 against code 1, and x_i =
+# +-0.5 at both ends of each code range. The output is read back through R_f of
+# the parameter file, as the deck reads it.
+set range_ends {
+    1 {GAIN_CODE1 OFFSET_BINARY}
+    47 {GAIN_CODE47 OFFSET_BINARY}
+    48 {GAIN_CODE48 OFFSET_QUAD}
+    63 {GAIN_CODE63 OFFSET_QUAD}
+}
+
 proc model_curve {simulator folder} {
-    global root
+    global root range_ends
     set sources [list [file join $root model torus_vga_model.sv] [file join $root benches model sweep_tb.sv]]
     switch -- $simulator {
         icarus {
@@ -149,10 +155,13 @@ proc model_curve {simulator folder} {
             set text [exec [file join verilated sweep]]
         }
     }
-    set resistance ""
+    set parameters [dict create]
     foreach line [split [read_file [file join $folder torus_vga_parameters.svh]] \n] {
-        regexp {^localparam real RESISTANCE = (\S+);$} $line -> resistance
+        if {[regexp {^localparam real (\w+) = (\S+);$} $line -> name value]} {
+            dict set parameters $name $value
+        }
     }
+    set resistance [expr {[dict exists $parameters RESISTANCE] ? [dict get $parameters RESISTANCE] : ""}]
     if {![string is double -strict $resistance] || !($resistance > 0)} {
         error "no resistance in $folder"
     }
@@ -160,16 +169,37 @@ proc model_curve {simulator folder} {
     set inputs {}
     set outputs {}
     set levels [dict create]
+    set ends [dict create]
     foreach line [split $text \n] {
         if {[regexp {^sample (\S+) (\S+) (\S+) (\S+)$} $line -> time input plus minus]} {
             lappend inputs [expr {double($input)}]
             lappend outputs [expr {($plus - $minus) / ($resistance * 1e-6)}]
         } elseif {[regexp {^code (\d+) (\S+) (\S+)$} $line -> code plus minus]} {
             dict set levels $code [list $plus $minus]
+        } elseif {[regexp {^end (\d+) (\S+) (\S+) (\S+)$} $line -> code input plus minus]} {
+            dict lappend ends $code [list $input [expr {($plus - $minus) / ($resistance * 1e-6)}]]
         }
     }
-    if {[llength $inputs] != 801 || [dict size $levels] != 2} {
-        error "$simulator printed [llength $inputs] samples and [dict size $levels] code levels"
+    if {[llength $inputs] != 801 || [dict size $levels] != 2 || [dict size $ends] != 4} {
+        error "$simulator printed [llength $inputs] samples, [dict size $levels] code levels\
+            and [dict size $ends] range ends"
+    }
+
+    # At the ends of a range the model must give its own measured gain and the
+    # range's offset, which fails a model that puts a code in the wrong range.
+    foreach {code names} $range_ends {
+        lassign $names gain offset
+        if {![dict exists $ends $code] || [llength [dict get $ends $code]] != 2} {
+            error "$simulator printed no x_i = +-0.5 at code $code"
+        }
+        foreach point [dict get $ends $code] {
+            lassign $point input output
+            set expected [fit::evaluate [dict get $parameters $gain] [dict get $parameters $offset] \
+                [dict get $parameters ERROR_SQUARE] [dict get $parameters ERROR_CUBE] $input]
+            if {abs($output - $expected) > 1e-6} {
+                error "$simulator gives x_o = $output at code $code and x_i = $input, not $expected"
+            }
+        }
     }
     return [list $inputs $outputs $levels]
 }

@@ -2,10 +2,12 @@
 //
 // The channel copies the normalized input x_i = i_in / I_A onto an output pair at
 // I_B = 1 uA, so its current gain is I_B/I_A with I_A = N x 160 nA. The model
-// takes that law with a small gain error measured at the ends of the core's three
-// code ranges, a two-term power series for the error at large x_i, the output
-// offset and one pole, all fitted to transistor runs at one corner.
-// The differential output is x_o R_f I_B around the output common mode.
+// takes that law with a small gain error measured at the ends of the core's two
+// code ranges (codes 1 to 47 on the binary input groups with the quad bypassed,
+// 48 to 63 on group Q with the quad), one output offset per range, a two-term
+// power series for the error at large x_i and one pole, all fitted to transistor
+// runs at one corner. The differential output is x_o R_f I_B around the output
+// common mode.
 `timescale 1ns / 1ps
 
 module torus_vga_model (
@@ -42,27 +44,22 @@ module torus_vga_model (
 
         // code 0 would leave I_A at zero, so it runs as code 1, as gain_code loads it
         steps = (setting == 6'd0) ? 1 : int'(setting);
-        if (steps < 8) begin
+        if (steps < 48) begin
             first = 1;
-            last = 7;
+            last = 47;
             gain_first = GAIN_CODE1;
-            gain_last = GAIN_CODE7;
-            offset = OFFSET_LOW;
-        end else if (steps < 32) begin
-            first = 8;
-            last = 31;
-            gain_first = GAIN_CODE8;
-            gain_last = GAIN_CODE31;
-            offset = OFFSET_MIDDLE;
+            gain_last = GAIN_CODE47;
+            offset = OFFSET_BINARY;
         end else begin
-            first = 32;
+            first = 48;
             last = 63;
-            gain_first = GAIN_CODE32;
+            gain_first = GAIN_CODE48;
             gain_last = GAIN_CODE63;
-            offset = OFFSET_HIGH;
+            offset = OFFSET_QUAD;
         end
 
-        // The gain error follows the input pair's current density, so it is
+        // In the quad range the gain error follows the input density, which grows
+        // with N, and in the binary range it drifts only slightly. Either way it is
         // interpolated in log N between the ends of the range.
         gain = gain_first + (gain_last - gain_first) * $ln(real'(steps) / first) / $ln(real'(last) / first);
 

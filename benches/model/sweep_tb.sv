@@ -1,4 +1,4 @@
-// Code-63 triangle of the linearity bench, then code 0 against code 1
+// Code-63 triangle of the linearity bench, code 0 against code 1, then the ends of both code ranges
 `timescale 1ns / 1ps
 
 module sweep_tb;
@@ -10,6 +10,7 @@ module sweep_tb;
     real        out_p;
     real        out_n;
     real        x_i;
+    int         range_ends[4];
 
     torus_vga_model model (
         .code (code),
@@ -50,6 +51,18 @@ module sweep_tb;
         code = 6'd0;
         #100000;
         $display("code 0 %.9e %.9e", out_p, out_n);
+
+        // x_i = +-0.5 at the first and last code of each range
+        range_ends = '{1, 47, 48, 63};
+        foreach (range_ends[index]) begin
+            for (int sign = 1; sign >= -1; sign -= 2) begin
+                code = 6'(range_ends[index]);
+                x_i = 0.5 * sign;
+                i_in = x_i * range_ends[index] * UNIT_CURRENT;
+                #100000;
+                $display("end %0d %.3f %.9e %.9e", range_ends[index], x_i, out_p, out_n);
+            end
+        end
         $finish;
     end
 

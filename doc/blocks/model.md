@@ -8,7 +8,7 @@
     x_o = x through one pole at POLE_HZ
     out_p, out_n = COMMON_MODE +- x_o RESISTANCE x 1 uA / 2
 
-The index r is the core's code range: low (codes 1 to 7, the 1/8 input segment alone), middle (8 to 31, both segments with the quad bypassed) and high (32 to 63, the quad on). G is the small-signal gain over I_B/I_A, measured at the first and the last code of the range and interpolated in log N between them, because the gain error follows the input pair's current density while the output pair stays at I_B. The model so keeps the current gain I_B/I_A of the circuit together with its small error, including the steps where a segment or the quad switches. The limit at x = +-1 stands for the output pair running out of current. The pole is stepped every 10 ns inside the model, so a testbench needs no clock for it.
+The index r is the core's code range. In the binary range (codes 1 to 47) the input groups B0 to B5 run at one current density with the quad bypassed, and in the quad range (codes 48 to 63) group Q runs with the correction quad. G is the small-signal gain over I_B/I_A, measured at the first and the last code of the range and interpolated in log N between them. In the quad range the input density grows with N (77 to 101 nA per square), and the gain follows it. In the binary range both sides of the loop stay at 12.8 nA per square, and the gain drifts by up to 1 % over the range, mostly over the first few codes. Each range has one output offset, measured at codes 1 and 63. The model so keeps the current gain I_B/I_A of the circuit together with its small error, including the step at code 48 where group Q and the quad take over. The limit at x = +-1 stands for the output pair running out of current. The pole is stepped every 10 ns inside the model, so a testbench needs no clock for it.
 
 ## Ports
 
@@ -20,37 +20,38 @@ The index r is the core's code range: low (codes 1 to 7, the 1/8 input segment a
 
 ## Fit
 
-The model bench (`benches/model.tcl`, the bench `model` of `signoff/torus_vga.toml`) fits the parameters at each corner from one ngspice run of the whole channel on the netlists that sign-off gives, with the gain core's extracted layout:
+The model bench (`benches/model.tcl`, the bench `model` of `signoff/torus_vga.toml`) fits the parameters at each corner from one ngspice run of the whole channel on the netlists that sign-off gives. While the drawn core is still revision 3, every leaf, the gain core included, runs as its schematic.
 
 | Parameter | Taken from |
 |---|---|
-| GAIN_CODE1, GAIN_CODE7, GAIN_CODE8, GAIN_CODE31, GAIN_CODE32, GAIN_CODE63 | AC gain at 100 Hz over I_B/I_A at the ends of the ranges |
-| OFFSET_LOW, OFFSET_MIDDLE, OFFSET_HIGH | x_o at x_i = 0 at codes 1, 8 and 63 |
+| GAIN_CODE1, GAIN_CODE47 | AC gain at 100 Hz over I_B/I_A at codes 1 and 47, the ends of the binary range |
+| GAIN_CODE48, GAIN_CODE63 | the same at codes 48 and 63, the ends of the quad range |
+| OFFSET_BINARY, OFFSET_QUAD | x_o at x_i = 0 at codes 1 and 63 |
 | COMMON_MODE, RESISTANCE | output common mode and the R_f replica at code 63 |
 | POLE_HZ | -3 dB frequency at code 1, the slowest code |
-| ERROR_SQUARE, ERROR_CUBE | least squares of x_o - OFFSET_HIGH - GAIN_CODE63 x_i over \|x_i\| <= 0.8 on the linearity triangle at code 63 |
+| ERROR_SQUARE, ERROR_CUBE | least squares of x_o - OFFSET_QUAD - GAIN_CODE63 x_i over \|x_i\| <= 0.8 on the linearity triangle at code 63 |
 
-The fit code is `measure/fit.tcl`, with its tcltest cases in `tests/fit.test`. The bench then runs the model in Icarus and in Verilator on the same triangle of x_i as the transistors (0 to 0.8 in 2 ms, down to -0.8 and back), reads x_o back through the fitted R_f, and prints `delta_pp`, the model's peak error at code 63 less the transistors', as a magnitude. It fails if the two simulators differ by more than 10^-4 of full scale, or if code 0 does not give exactly the output of code 1.
+The fit code is `measure/fit.tcl`, with its tcltest cases in `tests/fit.test`. The bench then runs the model in Icarus and in Verilator on the same triangle of x_i as the transistors (0 to 0.8 in 2 ms, down to -0.8 and back), reads x_o back through the fitted R_f, and prints `delta_pp`, the model's peak error at code 63 less the transistors', as a magnitude. It fails if the two simulators differ by more than 10^-4 of full scale, or if code 0 does not give exactly the output of code 1. It also drives x_i = +-0.5 at codes 1, 47, 48 and 63 and fails if x_o differs by more than 10^-6 from the static law with that code's measured gain and its range's offset. A model that puts a code at the edge of a range into the wrong range fails there, because its gain at that code is then extrapolated from the other range.
 
-The committed parameter file `model/tt/torus_vga_parameters.svh` is the fit at tt, written by `make model-parameters`. At tt the bench also runs the committed file and prints `committed_delta_pp` for the own row model_committed, so a circuit change that leaves the file stale fails sign-off until it is written again.
+The committed parameter file `model/tt/torus_vga_parameters.svh` is the fit at tt, written by `make model-parameters`. At tt the bench also runs the committed file and prints `committed_delta_pp` for the own row model_committed, so a circuit change that leaves the file stale fails sign-off until it is written again. A file with the parameter names of another revision of the model does not compile, which fails the bench too.
 
 ## Results
 
-From `signoff sim signoff/torus_vga.toml model` at each corner, extracted gain core, other leaves schematic:
+From `signoff sim signoff/torus_vga.toml model --corner C` at each corner, with every leaf as its schematic. The transistors' column is the schematic channel and the model's column is the model with the fit of the same run.
 
 | Corner | Transistors' peak error (%) | Model's peak error (%) | delta_pp |
 |---|---|---|---|
-| tt | 0.299 | 0.361 | 0.061 |
-| ss_cold | 0.108 | 0.188 | 0.080 |
-| ff_hot | 0.150 | 0.213 | 0.063 |
+| tt | 0.656 | 0.690 | 0.034 |
+| ss_cold | 0.221 | 0.270 | 0.049 |
+| ff_hot | 0.705 | 0.745 | 0.040 |
 
-The model reads a little worse than the transistors at every corner. At tt the error left once the gain is taken out is nearly flat up to |x_i| = 0.5 and rises steeply beyond, a shape of higher order than x_i^3. The least-squares cube then overstates the error at |x_i| = 0.8 (0.36 % against 0.25 %), and the model's peak moves from |x_i| = 0.6 to the end of the range.
+At tt the committed file gives committed_delta_pp = 0.034, the same as the fit of that run. The model reads a little worse than the transistors at every corner. At tt the error left once the gain is taken out is close to a cube of x_i, and the model's series stays within 0.11 % of full scale of it over the whole triangle. The largest gap is at |x_i| = 0.8, where the rising and the falling pass of the transistors' triangle differ by about 0.1 % and the series falls between them.
 
-Against the gain sweep over every code (run datasheet of `benches/datasheet.toml`, `doc/plots/gain_codes.png`), the interpolated gain of a fit at the same corner is within 0.95 % of the transistors' at tt, 1.7 % at ss_cold (code 3, where the low range is not monotonic) and 0.7 % at ff_hot. One gain per range would be off by up to 8.7 % at ff_hot. This comparison was computed from the two runs' printed gains, not in the model bench.
+We compared the interpolated gain of each corner's fit with the gain at every code from the gain sweep at the same corner (`signoff sim signoff/torus_vga.toml gain_sweep --corner C`, schematic). The model is within 0.31 % of the transistors at tt, 0.17 % at ss_cold and 0.41 % at ff_hot, and within 0.03 % over the quad range at every corner. The largest gap is at code 4 at every corner. The binary range's gain rises from code 1 to about code 8 and is nearly flat beyond (at tt 0.989 at code 1, 0.995 at code 4 and 0.997 from code 31), so the log-N line between codes 1 and 47 reads low over the first codes. One gain per range, the mean of its two ends, would be off by up to 0.39 %, 0.21 % and 0.63 %. This comparison was computed from the two runs' printed gains, not in the model bench.
 
 ## Limits of the model
 
-- The error series is fitted at code 63 and used at every code. Below code 32 the quad is bypassed, and the series there is not measured.
+- The error series is fitted at code 63 and used at every code. Below code 48 the quad is bypassed, and the series there is not measured.
 - The pole is the one at code 1. At higher codes the channel is faster than the model.
-- Offsets are the nominal circuit's. Mismatch adds an offset with a sigma of about 0.8 % of full scale at code 63, which the model leaves out.
+- Offsets are the nominal circuit's. Mismatch adds an offset with a sigma of about 0.9 % of full scale at code 63 (offset bench at tt, 30 samples, in the sign-off run of `.ci/run`), which the model leaves out.
 - There is no noise, supply dependence, start-up or overload recovery in the model.
