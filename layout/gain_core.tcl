@@ -1,27 +1,46 @@
 # gain_core layout, drawn with the PDK's own device generators
 
-# Device sizes (um)
+# Device sizes (um), W per device as in the schematic
 set unit_w 17.69
 set unit_l 2.83
-set small_w 18.62
-set large_w 35.5
-set large_l 1.42
+set group_w 35.38
+set group_l 5.66
+set small_w 44.22
+set small_l 5.66
+set large_w 71
+set large_l 2.84
+set output_w 44.22
+set output_l 5.66
+set zero_w 22.11
+set zero_l 2.83
 set tail_w 25
 set tail_l 1
 set tail_fingers 16
-set qmirror_w 24
-set qmirror_l 8
+set qmirror_w 48
+set qmirror_l 16
+set qmirror_fingers 2
 set rmirror_w 4
 set rmirror_l 4
 set switch_w 1
 set switch_l 0.15
-set outswitch_w 8
+
+# Finger counts: wide devices are split into fingers no taller than
+# finger_max, so that the taps above and below every row meet the latch-up
+# rule. Output fingers may be taller, up to what the rule allows, because a
+# third finger would make the output row the widest of the block.
+set finger_max 19.0
+set output_finger_max 27.0
+set group_fingers [expr {int(ceil($group_w / $finger_max))}]
+set small_fingers [expr {int(ceil($small_w / $finger_max))}]
+set large_fingers [expr {int(ceil($large_w / $finger_max))}]
+set output_fingers [expr {int(ceil($output_w / $output_finger_max))}]
+set zero_fingers [expr {int(ceil($zero_w / $finger_max))}]
 
 # Spacings and pitches (um)
 set unit_gap 0.3
 set device_gap 0.6
-set centre_gap 4.6
-set quad_gap 1.6
+set switch_gap 0.4
+set segment_gap 3.1
 set track_pitch 0.8
 set track_width 0.3
 set riser_pitch 0.8
@@ -29,24 +48,25 @@ set riser_width 0.4
 set block_gap 1.5
 set well_margin 0.5
 set tap_drop 0.75
-set tap_width 0.5
-set tap_gap 0.45
+set tap_overhang 1.0
 
-# Unit orders, left to right, without the dummies at both ends
-set input_order {seg_p seg_n seg_p seg_n replica_p seg_n seg_p seg_n diode_p \
-    diode_n seg_p seg_n seg_p replica_n seg_p seg_n seg_p seg_n}
-set output_order {out_p out_n out_n outseg_p outseg_n out_p out_p outseg_n \
-    out_n outseg_p out_p out_n outseg_p outseg_n out_n out_p}
+# Unit orders: the left half of each matched row, whose right half is its
+# mirror image. Every group with an even count a side then has its centroid
+# at the row centre.
+set b5_half [concat {*}[lrepeat 8 {5p 5n 5n 5p}]]
+set b5_centre {0p 0n}
+set b4_half {4p 4n 3n 3p 4p 4n 2n 2p 4p 4n 3n 3p 4p 4n 1n 1p \
+    4p 4n 3n 3p 4p 4n 2n 2p 4p 4n 3n 3p 4p 4n}
+set q_half {Qp Qn Qn Qp Qp Qn Qn Qp}
+set q_centre {Rp Rn}
 
-# Unit terminals: drain gate source
-array set unit_nets {
-    diode_p {in_p in_p sa}  seg_p {in_p gate_p sa}  replica_p {replica_p rgate_p sa}
-    diode_n {in_n in_n sa}  seg_n {in_n gate_n sa}  replica_n {replica_n rgate_n sa}
-    out_p {i_p h_p sb}  outseg_p {segment_p h_p sb}
-    out_n {i_n h_n sb}  outseg_n {segment_n h_n sb}
-}
+# Output sets have five units a side, so they are point-symmetric instead:
+# a p unit at slot i for every n unit at slot 9 - i
+set output_order {Op Op On On On Op Op Op On On}
+set zero_order {Zp Zn Zn Zp Zp Zn Zn Zp Zp Zn}
+set quad_order {S L L S S L L S S L L S S L L S}
 
-set ports {vdd vss in_p in_n i_p i_n sa sb rng qen qen_b}
+set ports {vdd vss in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b}
 
 snap internal
 drc off
@@ -72,9 +92,10 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
-# Device cells
+# Device cells, with w the width of one finger
 
 proc device {name model w l nf} {
+    set w [fmt $w]
     load $name
     box values 0 0 0 0
     set params [dict merge [sky130::${model}_defaults] \
@@ -117,13 +138,33 @@ proc place {name x y} {
     set top_y [expr {$y + $dy2 - $dy1}]
     set pad_lo [expr {[lindex $padbox 1] + $oy - 0.03}]
     set pad_hi [expr {[lindex $padbox 3] + $oy + 0.03}]
-    return [dict create columns $columns gates $gates bottom $y top $top_y \
+    return [dict create l $l columns $columns gates $gates bottom $y top $top_y \
         pad_lo $pad_lo pad_hi $pad_hi]
 }
 
 proc width_of {name} {
     lassign [lindex $::cells($name) 2] dx1 dy1 dx2 dy2
     return [expr {$dx2 - $dx1}]
+}
+
+proc height_of {name} {
+    lassign [lindex $::cells($name) 2] dx1 dy1 dx2 dy2
+    return [expr {$dy2 - $dy1}]
+}
+
+# S/D nets of a device, alternating from a source column
+proc alternate {nf source drain} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
+    }
+    return $nets
+}
+
+proc every_other {nf {first 0}} {
+    set found {}
+    for {set k $first} {$k <= $nf} {incr k 2} {lappend found $k}
+    return $found
 }
 
 # Tracks: horizontal metal2, one net each, painted once every device is wired
@@ -143,8 +184,10 @@ proc stripe_to {x bottom top y} {
 }
 
 # Wire a placed device: a net for every S/D column, then the gate.
-# The gate net "diode" ties the gate to column 0, "dummy" ties every terminal
-# to column 0. Columns listed in tapped also drop to the block's tap.
+# A gate on one of the device's own S/D nets is tied to the first such
+# column at the pad. Other gates run down to their net's track over the
+# device, or up to a track above the pads. Columns listed in tapped also
+# drop to the block's bottom tap.
 proc wire {dev block columns gate {tapped {}}} {
     set cols [dict get $dev columns]
     set bottom [dict get $dev bottom]
@@ -155,7 +198,6 @@ proc wire {dev block columns gate {tapped {}}} {
     set g0 [lindex $gates 0]
 
     foreach x $cols net $columns {
-        if {$net eq ""} continue
         stripe_to $x $bottom $top [sd_y $block $net]
         touch $net [sd_y $block $net] $x
     }
@@ -171,26 +213,32 @@ proc wire {dev block columns gate {tapped {}}} {
         rect m1 [expr {$g0 - 0.3}] $pad_lo [expr {[lindex $gates end] + 0.3}] $pad_hi
     }
 
-    switch -- $gate {
-        diode {
-            set x [lindex $cols 0]
-            rect m1 [expr {$x - 0.115}] [expr {$top - 0.3}] [expr {$g0 + 0.15}] $pad_hi
+    set k [lsearch -exact $columns $gate]
+    if {$k == 0} {
+        rect m1 [expr {[lindex $cols 0] - 0.115}] [expr {$top - 0.3}] [expr {$g0 + 0.15}] $pad_hi
+    } elseif {$k > 0} {
+        rect m1 [expr {[lindex $gates [expr {$k - 1}]] - 0.15}] [expr {$top - 0.3}] \
+            [expr {[lindex $cols $k] + 0.115}] $pad_hi
+    } elseif {[has_slot $block $gate]} {
+        if {[dict get $dev l] < 0.5} {
+            error "gate of $gate is too short to reach a track over the device"
         }
-        dummy {
-            rect m1 [expr {[lindex $cols 0] - 0.115}] [expr {$top - 0.3}] \
-                [expr {[lindex $cols 1] + 0.115}] $pad_hi
-        }
-        default {
-            set y [gate_y $block $gate]
-            rect m1 [expr {$g0 - 0.15}] [expr {($pad_lo + $pad_hi) / 2}] [expr {$g0 + 0.15}] [expr {$y + 0.13}]
-            via1 $g0 $y
-            touch $gate $y $g0
-        }
+        set y [sd_y $block $gate]
+        rect m1 [expr {$g0 - 0.15}] [expr {$y - 0.13}] [expr {$g0 + 0.15}] [expr {($pad_lo + $pad_hi) / 2}]
+        via1 $g0 $y
+        touch $gate $y $g0
+    } else {
+        set y [gate_y $block $gate]
+        rect m1 [expr {$g0 - 0.15}] [expr {($pad_lo + $pad_hi) / 2}] [expr {$g0 + 0.15}] [expr {$y + 0.13}]
+        via1 $g0 $y
+        touch $gate $y $g0
     }
 }
 
-# Blocks: each has a diffusion baseline, a tap, S/D track slots and gate track
-# slots. Nets of the p and n halves share a slot, since they never overlap.
+# Blocks: each has a diffusion band from y0 to y0 + h, a tap below and above
+# it, track slots running down from the top of the band and, for the
+# switches' gates, slots above the pads. Nets of the p and n halves share a
+# slot where they never overlap.
 
 proc slot_of {slots net} {
     set k 0
@@ -198,24 +246,56 @@ proc slot_of {slots net} {
         if {[lsearch -exact $slot $net] >= 0} {return $k}
         incr k
     }
-    error "no slot for $net"
+    return -1
+}
+
+proc has_slot {block net} {
+    upvar #0 block_$block b
+    return [expr {[slot_of [dict get $b sd] $net] >= 0}]
 }
 
 proc sd_y {block net} {
     upvar #0 block_$block b
     set k [slot_of [dict get $b sd] $net]
-    return [expr {[dict get $b sd_base] + [dict get $b sd_step] * $k}]
+    if {$k < 0} {error "no track for $net in $block"}
+    return [expr {[dict get $b y0] + [dict get $b h] - 1.0 - $::track_pitch * $k}]
 }
 
 proc gate_y {block net} {
     upvar #0 block_$block b
     set k [slot_of [dict get $b gate] $net]
-    return [expr {[dict get $b gate_base] + $::track_pitch * $k}]
+    if {$k < 0} {error "no gate track for $net in $block"}
+    return [expr {[dict get $b tap_top] + $::track_pitch * $k}]
 }
 
 proc tap_y {block} {
     upvar #0 block_$block b
     return [dict get $b tap]
+}
+
+proc block {name y0 h sd gate} {
+    global track_pitch tap_drop pad_rise well_margin
+    set diff_top [expr {$y0 + $h}]
+    if {$track_pitch * [llength $sd] + 1.0 > $h} {
+        error "block $name has more tracks than its height holds"
+    }
+    set b [dict create y0 $y0 h $h sd $sd gate $gate]
+    dict set b tap [expr {$y0 - $tap_drop}]
+    dict set b tap_top [expr {$diff_top + $pad_rise + 0.6}]
+    set well_top [expr {$diff_top + $pad_rise + 0.85 + $well_margin}]
+    set band_top [expr {$diff_top + $pad_rise + 0.6 + $track_pitch * ([llength $gate] - 1) + 0.4}]
+    dict set b well_top $well_top
+    dict set b top [expr {max($band_top, $well_top)}]
+    dict set b bottom [expr {$y0 - $tap_drop - 0.25 - $well_margin}]
+    upvar #0 block_$name blk
+    set blk $b
+}
+
+# Baseline of the next block: its bottom clears the previous top by block_gap
+proc next_base {previous} {
+    global block_gap tap_drop well_margin
+    upvar #0 block_$previous p
+    return [expr {[dict get $p top] + $block_gap + $tap_drop + 0.25 + $well_margin}]
 }
 
 # Tap strip: diffusion, contacts and local interconnect. Sources tie to it
@@ -233,109 +313,19 @@ proc tap {kind x1 x2 y} {
     rect li [expr {$x1 + 0.02}] [expr {$y - 0.1}] [expr {$x2 - 0.02}] [expr {$y + 0.1}]
 }
 
-# Vertical n-tap between two horizontal ones, for devices too tall to
-# reach either within the latch-up distance
-proc column_tap {x y1 y2} {
-    rect nsd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-    rect nsc [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
-    rect li [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-}
-
-# A matched row of units between two dummies tied to the well, centred on x = 0;
-# returns the row's left edge
-proc unit_row {block y0 well order} {
-    global unit_pitch unit_gap unit_nets
-    set slots [concat dummy $order dummy]
-    set x0 [expr {-([llength $slots] * $unit_pitch - $unit_gap) / 2}]
-    set k 0
-    foreach name $slots {
-        set d [place unit [expr {$x0 + $k * $unit_pitch}] $y0]
-        if {$name eq "dummy"} {
-            wire $d $block [list $well $well] dummy {0 1}
-        } else {
-            lassign $unit_nets($name) drain gate source
-            wire $d $block [list $drain $source] $gate {1}
-        }
-        incr k
-    }
-    return $x0
-}
-
-# Build the device cells
-
-set top gain_core
-device unit sky130_fd_pr__pfet_01v8 $unit_w $unit_l 1
-device small sky130_fd_pr__pfet_01v8 $small_w $unit_l 1
-device large sky130_fd_pr__pfet_01v8 $large_w $large_l 1
-device tail sky130_fd_pr__pfet_01v8 $tail_w $tail_l $tail_fingers
-device tail_diode sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1
-device pswitch sky130_fd_pr__pfet_01v8 $switch_w $switch_l 1
-device nswitch sky130_fd_pr__nfet_01v8 $switch_w $switch_l 1
-device outswitch sky130_fd_pr__nfet_01v8 $outswitch_w $switch_l 1
-device qmirror sky130_fd_pr__nfet_01v8 $qmirror_w $qmirror_l 1
-device rmirror sky130_fd_pr__nfet_01v8 $rmirror_w $rmirror_l 1
-
-load $top
-set unit_pitch [expr {[width_of unit] + $unit_gap}]
-set pad_rise [expr {[lindex $cells(unit) 3 3] - [lindex $cells(unit) 2 3] + 0.03}]
-set extents {}
-
-# Block layout helper: set the slots and derived heights of a block whose
-# devices stand on the baseline y0 and reach up to height h. A block with
-# its S/D tracks below the devices is short enough for its bottom tap alone,
-# the others get a second tap above the gate contacts for the latch-up rule.
-proc block {name y0 h sd gate {sd_below 0}} {
-    global track_pitch tap_drop pad_rise well_margin
-    set b [dict create y0 $y0 h $h sd $sd gate $gate]
-    set diff_top [expr {$y0 + $h}]
-    dict set b sd_step [expr {-$track_pitch}]
-    if {$sd_below} {
-        dict set b sd_base [expr {$y0 - 0.8}]
-        dict set b tap [expr {$y0 - 0.8 - $track_pitch * [llength $sd] - 0.4}]
-        dict set b tap_top ""
-        set well_top [expr {$diff_top + $well_margin}]
-    } else {
-        dict set b sd_base [expr {$diff_top - 1.0}]
-        dict set b tap [expr {$y0 - $tap_drop}]
-        dict set b tap_top [expr {$diff_top + $pad_rise + 0.6}]
-        set well_top [expr {$diff_top + $pad_rise + 0.85 + $well_margin}]
-    }
-    dict set b well_top $well_top
-    dict set b gate_base [expr {$diff_top + $pad_rise + 0.6}]
-    set band_top [expr {$diff_top + $pad_rise + 0.6 + $track_pitch * ([llength $gate] - 1) + 0.4}]
-    dict set b top [expr {max($band_top, $well_top)}]
-    dict set b bottom [expr {[dict get $b tap] - 0.25 - $well_margin}]
-    upvar #0 block_$name blk
-    set blk $b
-    return $b
-}
-
-# Baseline of the next block: its bottom clears the previous top by block_gap
-proc next_base {previous h sd {sd_below 0}} {
-    global block_gap track_pitch tap_drop well_margin
-    upvar #0 block_$previous p
-    if {$sd_below} {
-        set drop [expr {0.8 + $track_pitch * [llength $sd] + 0.4 + 0.25 + $well_margin}]
-    } else {
-        set drop [expr {$tap_drop + 0.25 + $well_margin}]
-    }
-    return [expr {[dict get $p top] + $block_gap + $drop}]
-}
-
-# Well of one block: bottom tap, top tap with a strap at each end down to
-# the well net's S/D track, and the n-well itself
-proc well {kind net x1 x2 name {top_name ""}} {
-    global well_margin
-    if {$top_name eq ""} {set top_name $name}
+# Well or substrate segment of one block: a tap below and above the
+# devices, the upper one strapped at both ends to the net's S/D track where
+# the block has one, and the n-well itself
+proc well {kind net x1 x2 name} {
+    global well_margin tap_overhang
     upvar #0 block_$name b
-    upvar #0 block_$top_name t
-    set xa [expr {$x1 - 1.0}]
-    set xb [expr {$x2 + 1.0}]
+    set xa [expr {$x1 - $tap_overhang}]
+    set xb [expr {$x2 + $tap_overhang}]
     tap $kind $xa $xb [dict get $b tap]
-    set y_top [dict get $t tap_top]
-    if {$y_top ne ""} {
-        tap $kind $xa $xb $y_top
-        set y_track [sd_y $top_name $net]
+    set y_top [dict get $b tap_top]
+    tap $kind $xa $xb $y_top
+    if {[has_slot $name $net]} {
+        set y_track [sd_y $name $net]
         foreach x [list [expr {$xa + 0.4}] [expr {$xb - 0.4}]] {
             rect mcon [expr {$x - 0.085}] [expr {$y_top - 0.085}] [expr {$x + 0.085}] [expr {$y_top + 0.085}]
             rect m1 [expr {$x - 0.115}] [expr {$y_top + 0.145}] [expr {$x + 0.115}] [expr {$y_track - 0.2}]
@@ -345,176 +335,217 @@ proc well {kind net x1 x2 name {top_name ""}} {
     }
     if {$kind eq "n"} {
         rect nwell [expr {$xa - $well_margin}] [dict get $b bottom] \
-            [expr {$xb + $well_margin}] [dict get $t well_top]
+            [expr {$xb + $well_margin}] [dict get $b well_top]
     }
     lappend ::extents [list $xa $xb]
 }
 
-# Tail row: tails, tail diodes and tail-off switches in the vdd well
-
-set tail_sd {vdd {p_p p_n} {tail_gate_p tail_gate_n}}
-set tail_gate {{tail_gate_p tail_gate_n} qen}
-block tails 0 $tail_w $tail_sd $tail_gate
-set switch_y [expr {$tail_w - $switch_w}]
-set x [expr {-$device_gap / 2 - [width_of pswitch]}]
-foreach side {p n} sign {-1 1} {
-    set x_off [expr {$sign < 0 ? $x : -$x - [width_of pswitch]}]
-    set d [place pswitch $x_off $switch_y]
-    wire $d tails [list tail_gate_$side vdd] qen
-    set x_diode [expr {$sign < 0 ? $x_off - $device_gap - [width_of tail_diode] \
-        : $x_off + [width_of pswitch] + $device_gap}]
-    set d [place tail_diode $x_diode 0]
-    wire $d tails [list tail_gate_$side vdd] diode {1}
-    set x_tail [expr {$sign < 0 ? $x_diode - $device_gap - [width_of tail] \
-        : $x_diode + [width_of tail_diode] + $device_gap}]
-    set d [place tail $x_tail 0]
-    set nets {}
-    for {set k 0} {$k <= $tail_fingers} {incr k} {
-        lappend nets [expr {$k % 2 ? "vdd" : "p_$side"}]
+# Devices of one segment, left to right from x and aligned with the top of
+# the block; each spec is {cell columns gate tapped}. Returns the right edge.
+proc lay {block x gap specs} {
+    upvar #0 block_$block b
+    foreach spec $specs {
+        lassign $spec cell columns gate tapped
+        set y [expr {[dict get $b y0] + [dict get $b h] - [height_of $cell]}]
+        wire [place $cell $x $y] $block $columns $gate $tapped
+        set x [expr {$x + [width_of $cell] + $gap}]
     }
-    set sources {}
-    for {set k 1} {$k <= $tail_fingers} {incr k 2} {lappend sources $k}
-    wire $d tails $nets tail_gate_$side $sources
-    if {$sign < 0} {set tail_left $x_tail} else {set tail_right [expr {$x_tail + [width_of tail]}]}
+    return [expr {$x - $gap}]
 }
-well n vdd $tail_left $tail_right tails
 
-# Replica mirrors and input switches, on the substrate below the input row
-
-set mirror_sd {vss {replica_p replica_n} {tail_gate_p tail_gate_n} {gate_p gate_n} \
-    {rgate_p rgate_n} {in_p in_n}}
-set mirror_gate {{replica_p replica_n} rng qen}
-set y0 [next_base tails $rmirror_w $mirror_sd 1]
-block mirrors $y0 $rmirror_w $mirror_sd $mirror_gate 1
-set switch_y [expr {$y0 + $rmirror_w - $switch_w}]
-foreach side {p n} sign {-1 1} {
-    set devices [list \
-        [list nswitch {rgate_$side in_$side} qen {} $switch_y] \
-        [list nswitch {gate_$side in_$side} rng {} $switch_y] \
-        [list rmirror {tail_gate_$side vss} replica_$side {1} $y0] \
-        [list rmirror {replica_$side vss} diode {1} $y0]]
-    set edge [expr {$device_gap / 2}]
-    foreach spec $devices {
-        lassign $spec cell columns gate tapped y
-        set w [width_of $cell]
-        set x [expr {$sign < 0 ? -$edge - $w : $edge}]
-        set d [place $cell $x $y]
-        wire $d mirrors [subst $columns] [subst $gate] $tapped
-        set edge [expr {$edge + $w + $device_gap}]
+proc span_of {gap specs} {
+    set total [expr {-$gap}]
+    foreach spec $specs {
+        set total [expr {$total + [width_of [lindex $spec 0]] + $gap}]
     }
-    set mirror_edge($side) [expr {$sign * ($edge - $device_gap)}]
+    return $total
 }
-well p vss $mirror_edge(p) $mirror_edge(n) mirrors
 
-# Input row: 16 input units and two replicas between dummies, park switches
-# at both ends, all in the sa well
-
-set input_sd {sa in_p in_n {replica_p replica_n} {gate_p gate_n} {rgate_p rgate_n}}
-set input_gate {{in_p in_n} gate_p gate_n {rgate_p rgate_n} rng qen}
-set y0 [next_base mirrors $unit_w $input_sd]
-block input $y0 $unit_w $input_sd $input_gate
-set x0 [unit_row input $y0 sa $input_order]
-set switch_y [expr {$y0 + $unit_w - $switch_w}]
-set row_edge [expr {-$x0}]
-foreach side {p n} sign {-1 1} {
-    set edge [expr {$row_edge + $device_gap}]
-    foreach spec [list [list gate_$side rng] [list rgate_$side qen]] {
-        lassign $spec drain gate
-        set w [width_of pswitch]
-        set x [expr {$sign < 0 ? -$edge - $w : $edge}]
-        set d [place pswitch $x $switch_y]
-        wire $d input [list $drain sa] $gate
-        set edge [expr {$edge + $w + $device_gap}]
+proc tallest {specs} {
+    set h 0
+    foreach spec $specs {
+        set h [expr {max($h, [height_of [lindex $spec 0]])}]
     }
-    set input_edge($side) [expr {$sign * ($edge - $device_gap)}]
+    return $h
 }
-well n sa $input_edge(p) $input_edge(n) input
 
-# Quad pairs: each side in its own well, large devices between two columns
-# of stacked small devices, so that both kinds share one centroid
+# A row of segments {kind net gap specs}, centred on x = 0, each in its own
+# well or substrate strip
+proc row {block segments} {
+    global segment_gap
+    set total [expr {-$segment_gap}]
+    foreach segment $segments {
+        lassign $segment kind net gap specs
+        set total [expr {$total + [span_of $gap $specs] + $segment_gap}]
+    }
+    set x [fmt [expr {-$total / 2}]]
+    foreach segment $segments {
+        lassign $segment kind net gap specs
+        set right [lay $block $x $gap $specs]
+        well $kind $net $x $right $block
+        set x [expr {$right + $segment_gap}]
+    }
+}
 
-set quad_low_sd {{p_p p_n} {small_p small_n} {h_p h_n}}
-set quad_high_sd {{p_p p_n} {small_p small_n}}
-set quad_gate {{in_p in_n}}
-set y0 [next_base input $small_w $quad_low_sd]
-block quad_low $y0 $small_w $quad_low_sd $quad_gate
-set y_high [expr {$y0 + $small_w + $quad_gap}]
-block quad_high $y_high $small_w $quad_high_sd $quad_gate
-set quad_order {small small tap large large large large large large large large tap small small}
-foreach side {p n} sign {-1 1} {
-    set widths {}
-    set gaps {}
-    set previous ""
-    foreach name $quad_order {
-        switch $name {
-            small {lappend widths [width_of small]}
-            large {lappend widths [width_of large]}
-            tap {lappend widths $tap_width}
+proc mirror {half} {
+    return [concat $half [lreverse $half]]
+}
+
+# Build the device cells
+
+set top gain_core
+device unit sky130_fd_pr__pfet_01v8 $unit_w $unit_l 1
+device group sky130_fd_pr__pfet_01v8 [expr {double($group_w) / $group_fingers}] $group_l $group_fingers
+device small sky130_fd_pr__pfet_01v8 [expr {double($small_w) / $small_fingers}] $small_l $small_fingers
+device large sky130_fd_pr__pfet_01v8 [expr {double($large_w) / $large_fingers}] $large_l $large_fingers
+device output sky130_fd_pr__pfet_01v8 [expr {double($output_w) / $output_fingers}] $output_l $output_fingers
+device zero sky130_fd_pr__pfet_01v8 [expr {double($zero_w) / $zero_fingers}] $zero_l $zero_fingers
+device tail sky130_fd_pr__pfet_01v8 $tail_w $tail_l $tail_fingers
+device tail_diode sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1
+device pswitch sky130_fd_pr__pfet_01v8 $switch_w $switch_l 1
+device nswitch sky130_fd_pr__nfet_01v8 $switch_w $switch_l 1
+device qmirror sky130_fd_pr__nfet_01v8 [expr {double($qmirror_w) / $qmirror_fingers}] $qmirror_l $qmirror_fingers
+device rmirror sky130_fd_pr__nfet_01v8 $rmirror_w $rmirror_l 1
+
+load $top
+set pad_rise 0
+foreach name [array names cells] {
+    set pad_rise [expr {max($pad_rise, [lindex $cells($name) 3 3] - [lindex $cells($name) 2 3] + 0.03)}]
+}
+set extents {}
+
+# Matched units by token: group or set, then side
+proc unit_spec {token} {
+    set side [string index $token end]
+    set kind [string range $token 0 end-1]
+    set in in_$side
+    switch -glob -- $kind {
+        [0-5] {return [list unit [list $in sa] gate${kind}_$side {1}]}
+        Q {lassign [list group $in sa qgate_$side] cell drain source gate}
+        R {lassign [list group replica_$side sa rgate_$side] cell drain source gate}
+        O {lassign [list output i_$side sb ogate_$side] cell drain source gate}
+        Z {lassign [list zero i_$side sb zgate_$side] cell drain source gate}
+        S {lassign [list small small_$side p_$side $in] cell drain source gate}
+        L {lassign [list large h_$side p_$side h_$side] cell drain source gate}
+    }
+    set nf [lindex $::cells($cell) 1]
+    return [list $cell [alternate $nf $source $drain] $gate [every_other $nf]]
+}
+
+# Dummy with every terminal on the well net
+proc dummy {cell net} {
+    set nf [lindex $::cells($cell) 1]
+    return [list $cell [lrepeat [expr {$nf + 1}] $net] $net [every_other $nf]]
+}
+
+# Switches at the ends of a matched row: park devices inside the well, join
+# devices in a substrate strip outside it. Each entry is {node join enable},
+# with @ for the side.
+proc switch_ends {switches well} {
+    foreach side {p n} {
+        set parks {}
+        set joins {}
+        foreach entry $switches {
+            lassign [string map [list @ $side] $entry] node join enable
+            lappend parks [list pswitch [list $node $well] $enable {}]
+            lappend joins [list nswitch [list $node $join] $enable {}]
         }
-        if {$previous ne ""} {
-            lappend gaps [expr {"tap" in [list $name $previous] ? $tap_gap : $unit_gap}]
+        if {$side eq "n"} {
+            set parks [lreverse $parks]
+            set joins [lreverse $joins]
         }
-        set previous $name
+        set ends($side) [list $parks $joins]
     }
-    lappend gaps 0
-    set total [expr {[tcl::mathop::+ {*}$widths] + [tcl::mathop::+ {*}$gaps]}]
-    set x [expr {$sign < 0 ? -$centre_gap / 2 - $total : $centre_gap / 2}]
-    set quad_edge($side) [expr {$sign < 0 ? $x : $x + $total}]
-    set quad_inner($side) [expr {$sign < 0 ? $x + $total : $x}]
-    foreach name $quad_order w $widths gap $gaps {
-        switch $name {
-            small {
-                wire [place small $x $y0] quad_low [list small_$side p_$side] in_$side {1}
-                wire [place small $x $y_high] quad_high [list small_$side p_$side] in_$side
-            }
-            large {
-                wire [place large $x $y0] quad_low [list h_$side p_$side] diode {1}
-            }
-            tap {
-                column_tap [expr {$x + $w / 2}] [dict get $block_quad_low tap] \
-                    [dict get $block_quad_high tap_top]
-            }
-        }
-        set x [expr {$x + $w + $gap}]
-    }
+    return [array get ends]
 }
-well n p_p $quad_edge(p) $quad_inner(p) quad_low quad_high
-well n p_n $quad_inner(n) $quad_edge(n) quad_low quad_high
 
-# Quad mirrors, bypass and well switches, output segment switches
-
-set switch_sd {vss {small_p small_n} {h_p h_n} {in_p in_n} {p_p p_n} \
-    {segment_p segment_n} {i_p i_n}}
-set switch_gate {{small_p small_n} qen_b}
-set y0 [next_base quad_high $qmirror_w $switch_sd]
-block switches $y0 $qmirror_w $switch_sd $switch_gate
-foreach side {p n} sign {-1 1} {
-    set devices [list \
-        [list outswitch {segment_$side i_$side} qen_b {} [expr {$y0 + $qmirror_w - $outswitch_w}]] \
-        [list nswitch {p_$side in_$side} qen_b {} [expr {$y0 + $qmirror_w - $switch_w}]] \
-        [list nswitch {h_$side in_$side} qen_b {} [expr {$y0 + $qmirror_w - $switch_w}]] \
-        [list qmirror {h_$side vss} small_$side {1} $y0] \
-        [list qmirror {small_$side vss} diode {1} $y0]]
-    set edge [expr {$device_gap / 2}]
-    foreach spec $devices {
-        lassign $spec cell columns gate tapped y
-        set w [width_of $cell]
-        set x [expr {$sign < 0 ? -$edge - $w : $edge}]
-        wire [place $cell $x $y] switches [subst $columns] [subst $gate] $tapped
-        set edge [expr {$edge + $w + $device_gap}]
-    }
-    set switch_edge($side) [expr {$sign * ($edge - $device_gap)}]
+proc matched_row {block well order switches} {
+    global unit_gap switch_gap
+    set specs {}
+    foreach token $order {lappend specs [unit_spec $token]}
+    set cell [lindex $specs 0 0]
+    set specs [concat [list [dummy $cell $well]] $specs [list [dummy $cell $well]]]
+    array set ends [switch_ends $switches $well]
+    lassign $ends(p) parks_p joins_p
+    lassign $ends(n) parks_n joins_n
+    set inner [concat $parks_p $specs $parks_n]
+    row $block [list \
+        [list p vss $switch_gap $joins_p] \
+        [list n $well $unit_gap $inner] \
+        [list p vss $switch_gap $joins_n]]
 }
-well p vss $switch_edge(p) $switch_edge(n) switches
 
-# Output row: 16 output units between dummies, in the sb well
+# Tails and NMOS mirrors: the tails in the vdd well at the centre, the
+# mirrors, bypass and well switches on the substrate on either side
 
-set output_sd {sb i_p i_n segment_p segment_n}
-set output_gate {h_p h_n}
-set y0 [next_base switches $unit_w $output_sd]
-block output $y0 $unit_w $output_sd $output_gate
-set x0 [unit_row output $y0 sb $output_order]
-well n sb $x0 [expr {-$x0}] output
+set qmirror_tapped [every_other $qmirror_fingers]
+foreach side {p n} {
+    set nmos($side) [list \
+        [list nswitch [list h_$side in_$side] qen_b {}] \
+        [list nswitch [list p_$side in_$side] qen_b {}] \
+        [list qmirror [alternate $qmirror_fingers vss h_$side] small_$side $qmirror_tapped] \
+        [list qmirror [alternate $qmirror_fingers vss small_$side] small_$side $qmirror_tapped] \
+        [list rmirror [list tail_gate_$side vss] replica_$side {1}] \
+        [list rmirror [list replica_$side vss] replica_$side {1}]]
+    set tails($side) [list \
+        [list tail [alternate $tail_fingers p_$side vdd] tail_gate_$side [every_other $tail_fingers 1]] \
+        [list tail_diode [list tail_gate_$side vdd] tail_gate_$side {1}] \
+        [list pswitch [list tail_gate_$side vdd] qen {}]]
+}
+set tail_specs [concat $tails(p) [lreverse $tails(n)]]
+set tail_sd {vdd {p_p p_n} {tail_gate_p tail_gate_n} vss {replica_p replica_n} \
+    {small_p small_n} {h_p h_n} {in_p in_n}}
+block tails 0 [tallest [concat $nmos(p) $tail_specs]] $tail_sd {qen qen_b}
+row tails [list \
+    [list p vss $device_gap $nmos(p)] \
+    [list n vdd $device_gap $tail_specs] \
+    [list p vss $device_gap [lreverse $nmos(n)]]]
+
+# Input groups B5 and B0, with their park and join switches
+
+set order [concat $b5_half $b5_centre [lreverse $b5_half]]
+set sd {gate5_p in_p sa in_n gate5_n gate0_p gate0_n}
+block b5 [next_base tails] $unit_w $sd {en5 en0}
+matched_row b5 sa $order {{gate5_@ in_@ en5} {gate0_@ in_@ en0}}
+
+# Input groups B1 to B4
+
+set order [mirror $b4_half]
+set sd {gate4_p in_p sa in_n gate4_n gate3_p gate3_n gate2_p gate2_n gate1_p gate1_n}
+block b4 [next_base b5] $unit_w $sd {en4 en3 en2 en1}
+matched_row b4 sa $order {{gate4_@ in_@ en4} {gate3_@ in_@ en3} \
+    {gate2_@ in_@ en2} {gate1_@ in_@ en1}}
+
+# Group Q and the replicas
+
+set order [concat $q_half $q_centre [lreverse $q_half]]
+set sd {qgate_p in_p sa in_n qgate_n {replica_p replica_n} {rgate_p rgate_n}}
+block q [next_base b4] [height_of group] $sd {qen}
+matched_row q sa $order {{qgate_@ in_@ qen} {rgate_@ in_@ qen}}
+
+# Quad pairs: each side in its own well on its own p net, small and large
+# devices interleaved about one centroid
+
+set previous q
+foreach side {p n} {
+    set specs {}
+    foreach token $quad_order {lappend specs [unit_spec $token$side]}
+    block quad_$side [next_base $previous] [tallest $specs] \
+        [list p_$side small_$side h_$side in_$side] {}
+    set x [fmt [expr {-[span_of $unit_gap $specs] / 2}]]
+    set right [lay quad_$side $x $unit_gap $specs]
+    well n p_$side $x $right quad_$side
+    set previous quad_$side
+}
+
+# Output sets O1 and O0 in the sb well, O0 in the middle
+
+set order [concat [lrange $output_order 0 4] $zero_order [lrange $output_order 5 9]]
+set specs {}
+foreach token $order {lappend specs [unit_spec $token]}
+set sd {ogate_p i_p sb i_n ogate_n zgate_p zgate_n {h_p h_n}}
+block output [next_base quad_n] [tallest $specs] $sd {qen qen_b}
+matched_row output sb $order {{ogate_@ h_@ qen} {zgate_@ h_@ qen_b}}
 
 # Risers: vertical metal3 in a channel on each side, one lane per net,
 # lanes reused where the nets' spans do not overlap
@@ -614,6 +645,8 @@ foreach net [lsort [array names span]] {
 }
 
 select top cell
+set bbox [box values]
+puts "gain_core: [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] x [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] um"
 save $top
 gds write $top
 quit -noprompt

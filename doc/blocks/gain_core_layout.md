@@ -1,91 +1,125 @@
 # Gain core layout
 
-The gain core is drawn by `layout/gain_core.tcl`, one Magic script that places the PDK's own pfet_01v8 and nfet_01v8 generator cells and wires them with plain boxes. `make layout` runs it in batch and writes `build/layout/gain_core.gds` (with the device cells as .mag files beside it), and `signoff run signoff/gain_core.toml` checks that GDS. Every size and pitch is a variable at the top of the script, so a change of W, L or unit count only needs a rerun.
+The gain core is drawn by `layout/gain_core.tcl`, one Magic script that places the PDK's own pfet_01v8 and nfet_01v8 generator cells and wires them with plain boxes. `make layout` runs it in batch and writes `build/layout/gain_core.gds` (with the device cells as .mag files beside it), and `signoff run signoff/gain_core.toml` checks that GDS. Every W, L, finger count and pitch is a variable at the top of the script, so a change of size only needs a rerun.
 
 ![gain_core layout](../plots/gain_core_layout.png)
 
-The picture is made by `make layout-plot` (`scripts/plot_layout.py`, KLayout with the PDK's layer colours). The block is 94.2 um wide and 163.9 um tall, 15,440 um2.
+The picture is made by `make layout-plot` (`scripts/plot_layout.py`, KLayout with the PDK's layer colours). The block is 280.2 um wide and 170.9 um tall, 47,883 um2 against a budget of 50,000 um2.
 
 ## Floorplan
 
-The signal runs upwards through the rows. The p side of every pair is on the left of the centre line and the n side on the right, except in the two matched rows, where the sides are interleaved.
+The block has seven rows, each on one baseline and centred on the block's vertical axis. Outside the matched rows the p side of every pair is on the left and the n side on the right. Widths are over the tap strips, as drawn by `make layout`.
 
-| Row, bottom to top | Devices | Well |
-|---|---|---|
-| Tails | Mtail_p[15:0] as one 16-finger device, Mtaildiode_p, Mtailoff_p, and the n side mirrored | n-well on `vdd` |
-| Replica mirrors | Mrmirror, Mrcopy (4/4), the input switches Mgate and Mrgate | substrate, p-tap on `vss` |
-| Input row | 16 input units and two replicas between two dummies, with Mpark and Mrpark at the row ends | n-well on `sa` |
-| Quad | Msmall_p[7:0] and Mlarge_p[7:0] on the left, the n side on the right | one n-well on `p_p`, one on `p_n` |
-| Quad mirrors and switches | Mqmirror, Mqcopy (24/8), Mbypass, Mwell, Moutswitch | substrate, p-tap on `vss` |
-| Output row | 16 output units between two dummies | n-well on `sb` |
+| Row, bottom to top | Devices | Well | Width (um) |
+|---|---|---|---|
+| Tails | Mtail[15:0] of each side as one 16-finger device, with Mtaildiode and Mtailoff, in the middle. Mqcopy, Mqmirror, Mrcopy, Mrmirror, Mbypass and Mwell of each side on the substrate outside them | n-well on `vdd`, substrate strips on `vss` | 216.4 |
+| Groups B5 and B0 | 66 units between two dummies, with Mpark5 and Mpark0 at the well's ends and Mjoin5 and Mjoin0 outside | n-well on `sa` | 268.0 |
+| Groups B1 to B4 | 60 units between two dummies, with Mpark1 to Mpark4 and Mjoin1 to Mjoin4 | n-well on `sa` | 254.4 |
+| Group Q | 16 units of group Q and the two replicas between two dummies, with Mqpark and Mrpark, and Mqjoin and Mrgate outside | n-well on `sa` | 265.5 |
+| Quad, p side | Msmall_p[7:0] and Mlarge_p[7:0] | n-well on `p_p` | 254.1 |
+| Quad, n side | Msmall_n[7:0] and Mlarge_n[7:0] | n-well on `p_n` | 254.1 |
+| Outputs | Moutput[4:0] and Mzero[4:0] of both sides between two dummies, with Moutpark and Mzpark, and Moutjoin and Mzjoin outside | n-well on `sb` | 233.9 |
 
-Each row stands on one baseline. Its source/drain tracks (metal2) run across the top of the active area, and each source or drain stripe gets one via where it crosses its own net's track. The gate tracks run above the gate contacts, and each gate reaches its track by a metal1 stub. Short devices (the switches) are aligned with the top of their row, and their stripes are lengthened downwards to reach the tracks. In the two short substrate rows the tracks run under the devices instead. Nets that leave a row go up or down on metal3 risers in a channel on each side of the block, p-side nets on the left and n-side nets, with `vss`, on the right.
+The script splits a wide device into the fewest fingers no taller than 19 um (27 um for Moutput, because a third finger would make the output row the widest). The taps above and below each row then keep every diffusion within the latch-up distance without column taps.
 
-Every n-well has a tap strip under its devices, which the source stripes contact directly, and a second strip above the gate contacts, strapped at both ends to the well net's track. The second strip is needed for the latch-up rule (LU.2 and LU.3, every diffusion within 15 um of a tap), which a 17.69 um unit with a tap only at its foot already breaks. The quad devices are 35.4 um tall, so each quad well also has a vertical tap on each side of its large devices.
+| Devices | Drawn as (W/L per finger, um) |
+|---|---|
+| Minput0 to Minput5 | 1 finger of 17.69/2.83 |
+| Minputq, Mreplica | 2 fingers of 17.69/5.66 |
+| Msmall | 3 fingers of 14.74/5.66 |
+| Mlarge | 4 fingers of 17.75/2.84 |
+| Moutput | 2 fingers of 22.11/5.66 |
+| Mzero | 2 fingers of 11.06/2.83 (22.12 in all, within the 1 % that LVS allows) |
+| Mtail[15:0] of one side | one device of 16 fingers of 25/1 |
+| Mqmirror, Mqcopy | 2 fingers of 24/16 |
+| Switches, Mtaildiode, Mrmirror, Mrcopy | 1 finger, as in the schematic |
+
+netgen merges parallel fingers and devices before it compares sizes, so the 32 fingers of one side's Mlarge compare as one device of W = 568 um with the schematic's eight devices of 71 um. With Msmall and Moutput each at 20 % below or above their width of 44.22 um (35.38 to 53.06 um), a rerun of the script gives 46,644 to 49,121 um2 and passes DRC and LVS against a netlist with the same change. Msmall then takes two fingers below 38 um.
+
+Each row's devices are aligned with the top of the row. Its tracks (metal2, one net each) run across the top of the diffusion, and each S/D stripe gets one via where it crosses its own net's track. A gate whose net has a track in the row reaches it with a metal1 stub down over its own gate, which needs L of 0.5 um or more. The switches' gates rise to tracks above the pads instead, so the enables run above their rows. Short devices have their stripes lengthened downwards to reach the tracks.
+
+Each group's park switch sits at the end of its own row inside the well, and its join switch in a substrate strip just outside, so a group's gate net never leaves its row. Only in, p, h, small, replica, sa, qen and qen_b go from row to row, on metal3 risers in a channel on each side of the block: p-side nets, `sa`, `qen` and `qen_b` on the left and n-side nets on the right. In the input rows each of in_p and in_n lies between the sa track and its own side's gate track (`gate5_p in_p sa in_n gate5_n` from the top of the B5 row), so that both see the same neighbours.
+
+Every well and substrate strip has a tap strip under its devices, which the source stripes contact directly, and one above the gate pads, strapped at both ends to the well net's track. This keeps every diffusion within 15 um of a tap (LU.2 and LU.3). Growing the taps of the GDS by 15 um in KLayout (n-taps for PMOS diffusion, p-taps for NMOS) leaves no diffusion uncovered, and only the tails and the Mqmirror pairs reach past 12 um. The substrate strips of the matched rows carry no metal. They reach `vss` through the substrate, which the tails row's strips tie to the vss track.
 
 ## Matched rows
 
-Both rows use the unit pfet_01v8 17.69/2.83 um, one finger. The dummies at the ends have gate, drain and source on the well net, so LVS drops them.
+Every matched row has a dummy at each end, the same cell as its outer units, with gate, drain and source on the well net, so LVS drops it. In the orders below a token is the group or set and then the side: `5p` is a unit of group B5 on the p side, Q a unit of group Q, R a replica, O an Moutput, Z an Mzero, S an Msmall and L an Mlarge.
 
-Input row, left to right, between the dummies (S segment, R replica, D diode):
+The B5 and B0 row is `5p 5n 5n 5p` eight times, then `0p 0n` at the centre, then the first 32 units mirrored. Both sides of B5 are centred exactly. B0 has one unit a side, so each sits half a pitch (1.86 um) off the centre, p to the left.
 
-```
-Sp Sn Sp Sn Rp Sn Sp Sn Dp Dn Sp Sn Sp Rn Sp Sn Sp Sn
-```
-
-The order is point-symmetric, with a p unit at slot i for every n unit at slot 17 - i, and fully interleaved. The eight units that conduct per side at codes 8 to 63 (Mdiode plus Msegment[6:0]) then have their centroid exactly at the row centre on both sides, and their second moments are equal too. The always-on diodes take the two middle slots. The replicas sit at slots 4 and 13, also symmetric about the centre.
-
-Output row, left to right, between the dummies (O for Moutput, E for Moutseg):
+The B1 to B4 row is this half followed by its mirror image:
 
 ```
-Op On On Ep En Op Op En On Ep Op On Ep En On Op
+4p 4n 3n 3p 4p 4n 2n 2p 4p 4n 3n 3p 4p 4n 1n 1p 4p 4n 3n 3p 4p 4n 2n 2p 4p 4n 3n 3p 4p 4n
 ```
 
-Five units per side cannot share the row centre in one dimension, so the order was chosen for equal centroids and equal second moments of O_p and O_n, and of E_p and E_n, at the least distance from the centre. The Moutput centroid of both sides lies 0.3 of a pitch left of the centre.
+Every group has an even count a side, so every group of either side has its centroid at the row centre. The pairs follow a ruler sequence (B4 in every second pair, B3 in every fourth, B2 in every eighth), so each group spreads over the whole row.
 
-In each quad well the eight large devices (35.38/1.415) stand in the middle, with two columns of two stacked small units on each side, so the small and large devices share one centroid. Note that the generator can only draw a length with an even number of 5 nm grid steps, so the large devices come out with L = 1.42 um. LVS accepts the 0.35 % difference, and the extracted netlist simulates L = 1.42.
+The Q row is `Qp Qn Qn Qp Qp Qn Qn Qp`, then `Rp Rn`, then the first eight mirrored. Group Q is centred on both sides, and each replica lies half a pitch (6.25 um) from the centre.
+
+The output row puts O0 in the middle and splits O1 around it:
+
+```
+Op Op On On On   Zp Zn Zn Zp Zp Zn Zn Zp Zp Zn   Op Op Op On On
+```
+
+Five units a side cannot share one centroid, so both sets are point-symmetric, with a p unit at slot i for every n unit at slot 9 - i, which makes the second moments of the two sides equal. Of those orders each set takes the one with the smallest centroid offset at the drawn positions. The p and n centroids of O1 lie 1.91 um either side of the centre, and those of O0 0.68 um, p to the left in both.
+
+Each quad row is `S L L S S L L S S L L S S L L S`, so the small and large devices of a side share the row centre.
 
 ## Ports
 
-Ports are labelled on metal in the top cell, on their metal3 riser or, for nets that stay in one row, on their metal2 track. Inner nets carry labels too, so that `h_p`, `p_p` and the others keep their names in the extracted netlist.
+Ports are labelled in the top cell at the top of their riser or at the left end of their track. Inner nets carry labels too, so that `h_p`, `p_p` and the others keep their names in the extracted netlist.
 
-| Port | Layer | Row |
+| Port | Layer | Where |
 |---|---|---|
-| vdd | metal2 | tails |
-| vss | metal3 | replica mirrors to quad mirrors |
-| in_p, in_n | metal3 | replica mirrors to quad mirrors |
-| i_p, i_n | metal3 | quad mirrors to output row |
-| sa | metal2 | input row |
+| vdd, vss | metal2 | tails row |
+| in_p, in_n | metal3 | riser from the tails row to the quad row of its side |
+| i_p, i_n | metal2 | output row |
+| sa | metal3 | riser from the B5 row to the Q row |
 | sb | metal2 | output row |
-| rng | metal3 | replica mirrors to input row |
-| qen | metal3 | tails to input row |
-| qen_b | metal2 | quad mirrors and switches |
+| en0, en5 | metal2 | B5 and B0 row |
+| en1 to en4 | metal2 | B1 to B4 row |
+| qen, qen_b | metal3 | riser from the tails row to the output row |
 
 ## Results
 
-Sign-off (`signoff run signoff/gain_core.toml`) finds no DRC violation in the PDK's KLayout deck or in Magic's full rules, and netgen matches 124 devices and 11 ports. The configuration has one row, the peak error at code 63 from `benches/core.sp` on the extracted netlist at all three corners, and a goal on the block's area (15,615 um2).
+Sign-off of the extracted layout (`signoff run signoff/gain_core.toml`) ends in SIGNOFF PASS.
 
-Extracted wiring capacitance (`build/extracted/gain_core.spice`, every capacitor on the net):
+| Check | Result |
+|---|---|
+| DRC | no violation in the PDK's KLayout deck or in Magic's full rules |
+| LVS | 284 devices and 16 ports match |
+| Area | 47,883 um2 (goal at most 50,000) |
+| core_peak_error at tt, ss_cold, ff_hot | 0.156, 0.096, 0.568 % FS (at most 1.5) |
+| Planted fault open_quad_well | caught by LVS |
 
-| Net | Wiring (fF) | Of which to vss |
-|---|---|---|
-| in_p / in_n | 129 / 130 | 9 / 8 |
-| h_p / h_n | 147 / 151 | 9 / 9 |
-| p_p / p_n | 379 / 382 | 165 / 175 |
-| sa | 307 | 184 |
-| sb | 260 | 155 |
-
-Most of it is coupling between a unit's drain and source stripes and the well junction to the substrate, which Magic extracts as a capacitor to `vss`. Below code 32 the switches join G, H and P into one node per side, and that node then carries 426 fF (p) and 418 fF (n) to other nets. An AC run of the block at 1 kHz (tt) puts the total on `in_p` at 1.37 pF at code 1 on the extracted netlist, against 1.02 pF on the schematic, so with the receiver's 1 pF a side holds about 2.4 pF of the 4.0 pF that the code-1 bandwidth allows.
-
-`benches/core.sp` with ideal neighbours (`signoff sim signoff/gain_core.toml core --corner CORNER`, with `--schematic` for the schematic column):
+`benches/core.sp` with ideal neighbours (`signoff sim signoff/gain_core.toml core --corner CORNER` on the extracted layout, and with `--schematic` for the schematic column):
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| Gain, code 1 | tt | 0.9961 | 0.9961 |
-| Gain, code 8 | tt | 1.0031 | 1.0031 |
-| Gain, code 63 | tt | 0.9953 | 0.9953 |
-| Peak error, code 63 (% FS) | tt | 0.200 | 0.203 |
-| Peak error, code 63 (% FS) | ss_cold | 0.099 | 0.102 |
-| Peak error, code 63 (% FS) | ff_hot | 0.122 | 0.120 |
+| Gain, code 1 | tt | 0.9919 | 0.9918 |
+| Gain, code 8 | tt | 0.9983 | 0.9983 |
+| Gain, code 47 | tt | 0.9991 | 0.9991 |
+| Gain, code 48 | tt | 0.9900 | 0.9899 |
+| Gain, code 63 | tt | 0.9965 | 0.9964 |
+| Peak error, code 63 (% FS) | tt | 0.152 | 0.156 |
+| Peak error, code 63 (% FS) | ss_cold | 0.093 | 0.096 |
+| Peak error, code 63 (% FS) | ff_hot | 0.569 | 0.568 |
 
-The deck takes its gains from an AC run and its peak error from a DC sweep. The configuration still sets `reltol=1e-5`, because an earlier form of the deck took the gains as finite differences over steps of 10 nA, which the default tolerances moved by 1.6 % at code 8.
+At ss_cold the extracted run reports a gain of 10.06 at code 1, against 0.9959 on the schematic. This is a second DC solution of the bench, not a fault of the drawing. The bench feeds `sb` from an ideal 1 uA source, which can hold `sb` at 2.28 V, above vdd, where Mzpark conducts and feeds the input nodes through Mzjoin and Mbypass. Both netlists have both solutions, and which one ngspice finds depends on the order of the devices. Given the other one as a node set, it puts the schematic at 10.07 and the extracted layout at 0.9960. In the channel S_B is fed from vdd and cannot rise above it.
+
+Extracted wiring capacitance (`signoff extract signoff/gain_core.toml gain_core`, every capacitor on the net in `build/extracted/gain_core.spice`):
+
+| Net | Wiring (fF) | Of which to vss | Largest to another net |
+|---|---|---|---|
+| in_p / in_n | 642 / 643 | 9 / 12 | 274 / 267 to sa |
+| h_p / h_n | 191 / 193 | 9 / 9 | 104 to p_p / p_n |
+| p_p / p_n | 917 / 912 | 592 / 599 | 104 to h_p / h_n |
+| sa | 2797 | 1706 | 274 to in_p |
+| sb | 825 | 629 | 42 each to ogate_p and ogate_n |
+
+The part to `vss` is mostly the n-well's junction to the substrate, which Magic extracts as a capacitor to `vss` (0.12 fF per um2 of well). On in_p and in_n most of it is the drain stripes of 71 devices a side (63 units and group Q) and the input tracks, three rows long, over the sa well.
+
+Below code 48 Mbypass, Mwell and Mzjoin join in, h, p and zgate of a side into one node (and Mjoin0 adds gate0 at code 1). At code 1 that node carries 1.39 pF (p) and 1.38 pF (n) of wiring to other nets, of which 0.59 pF is the quad well's junction to the substrate. The plain block deck `benches/block/gain_core_ac.sp` (tt, code 1, with its netlist include pointed at `build/extracted/gain_core.spice`) gives 4.33 pF on in_p and a -3 dB bandwidth of 51.9 kHz, against 3.08 pF and 72.8 kHz on the schematic. Without the quad wells' capacitors to `vss` the extracted figure would be 3.74 pF. The channel's bandwidth bench with the extracted core (`signoff sim` at tt on a copy of `signoff/torus_vga.toml` whose gain_core entry takes the layout) gives 4.40 pF against the node_capacitance row's 4.0 pF, and 50.7 kHz against the 50 kHz of bandwidth_code1 (3.15 pF and 70.5 kHz with the core's schematic, `signoff sim signoff/torus_vga.toml bandwidth --corner tt`). The revision-4 quad has more than four times the gate area of revision 3's, and its well hangs on G at every code below 48, so the drawn core misses node_capacitance until the schematic changes.
