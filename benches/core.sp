@@ -12,6 +12,10 @@
 vsupply vdd 0 {vdd}
 vsa sa 0 {vdd - 0.28}
 ib vdd sb 1u
+
+* The ideal I_B can also balance with sb above vdd, where the parked output
+* set's park switch conducts into G. Start sb at its working level instead.
+.nodeset v(sb)={vdd - 0.3}
 ven0 en0 0 {vdd*b0*(1 - quad)}
 ven1 en1 0 {vdd*b1*(1 - quad)}
 ven2 en2 0 {vdd*b2*(1 - quad)}

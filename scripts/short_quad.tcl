@@ -27,7 +27,7 @@ proc write_lines {path lines} {
 }
 
 # gain core: drop the quad's instances with their continuation lines, then merge H and G
-set quad {^xm(replica|rgate|rpark|rmirror|rcopy|taildiode|tailoff|tail|small|large|qmirror|qcopy|bypass|well)_[pn]}
+set quad {^xm(replica|rgate|rpark|rmirror|rcopy|taildiode|tailoff|tail|small|sjoin|spark|large|qmirror|qcopy|bypass|well)_[pn]}
 set lines {}
 set dropping 0
 set dropped 0

@@ -157,7 +157,7 @@ saturation at 0.28 V of V_SD} 1560 -700 0 0 0.2 0.2 {}
 
 T {correction quad pair QA} 1860 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=Msmall_p[7:0] W=44.22 L=5.66 nf=1}
-C {lab_pin.sym} 1880 -640 0 0 {name=l49 lab=in_p}
+C {lab_pin.sym} 1880 -640 0 0 {name=l49 lab=sgate_p}
 C {lab_pin.sym} 1920 -670 0 1 {name=l50 lab=p_p}
 C {lab_pin.sym} 1920 -640 0 1 {name=l51 lab=p_p}
 C {lab_pin.sym} 1920 -610 0 1 {name=l52 lab=small_p}
@@ -187,15 +187,25 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 -760 0 0 {name=Mbypass_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2380 -760 0 0 {name=l65 lab=qen_b}
 C {lab_pin.sym} 2420 -790 0 1 {name=l66 lab=h_p}
 C {lab_pin.sym} 2420 -760 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2420 -730 0 1 {name=l68 lab=in_p}
+C {lab_pin.sym} 2420 -730 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -640 0 0 {name=Mwell_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2380 -640 0 0 {name=l69 lab=qen_b}
 C {lab_pin.sym} 2420 -670 0 1 {name=l70 lab=p_p}
 C {lab_pin.sym} 2420 -640 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2420 -610 0 1 {name=l72 lab=in_p}
-T {Below code 48 H and the quad's
-well both follow G, so the quad's
-gates add nothing to G.} 2360 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -610 0 1 {name=l72 lab=vss}
+T {Below code 48 P, H and the small
+devices' gates are held at vss, so the
+quad's gates and well add nothing to G.} 2360 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -460 0 0 {name=Msjoin_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2380 -460 0 0 {name=l480 lab=qen}
+C {lab_pin.sym} 2420 -490 0 1 {name=l481 lab=sgate_p}
+C {lab_pin.sym} 2420 -460 0 1 {name=l482 lab=vss}
+C {lab_pin.sym} 2420 -430 0 1 {name=l483 lab=in_p}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -340 0 0 {name=Mspark_p W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2380 -340 0 0 {name=l484 lab=qen_b}
+C {lab_pin.sym} 2420 -370 0 1 {name=l485 lab=sgate_p}
+C {lab_pin.sym} 2420 -340 0 1 {name=l486 lab=vss}
+C {lab_pin.sym} 2420 -310 0 1 {name=l487 lab=vss}
 
 T {output sets} 2660 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -700 0 0 {name=Moutput_p[4:0] W=44.22 L=5.66 nf=1}
@@ -228,7 +238,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3420 -760 0 0 {name=Mzjoin_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 3400 -760 0 0 {name=l416 lab=qen_b}
 C {lab_pin.sym} 3440 -790 0 1 {name=l417 lab=zgate_p}
 C {lab_pin.sym} 3440 -760 0 1 {name=l418 lab=vss}
-C {lab_pin.sym} 3440 -730 0 1 {name=l419 lab=h_p}
+C {lab_pin.sym} 3440 -730 0 1 {name=l419 lab=in_p}
 C {sky130_fd_pr/pfet_01v8.sym} 3420 -640 0 0 {name=Mzpark_p W=1 L=0.15 nf=1}
 C {lab_pin.sym} 3400 -640 0 0 {name=l420 lab=qen_b}
 C {lab_pin.sym} 3440 -670 0 1 {name=l421 lab=sb}
@@ -337,7 +347,7 @@ C {lab_pin.sym} 1620 270 0 1 {name=l148 lab=p_n}
 
 T {correction quad pair QB} 1860 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 360 0 0 {name=Msmall_n[7:0] W=44.22 L=5.66 nf=1}
-C {lab_pin.sym} 1880 360 0 0 {name=l149 lab=in_n}
+C {lab_pin.sym} 1880 360 0 0 {name=l149 lab=sgate_n}
 C {lab_pin.sym} 1920 330 0 1 {name=l150 lab=p_n}
 C {lab_pin.sym} 1920 360 0 1 {name=l151 lab=p_n}
 C {lab_pin.sym} 1920 390 0 1 {name=l152 lab=small_n}
@@ -360,12 +370,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 240 0 0 {name=Mbypass_n W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2380 240 0 0 {name=l165 lab=qen_b}
 C {lab_pin.sym} 2420 210 0 1 {name=l166 lab=h_n}
 C {lab_pin.sym} 2420 240 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 2420 270 0 1 {name=l168 lab=in_n}
+C {lab_pin.sym} 2420 270 0 1 {name=l168 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 360 0 0 {name=Mwell_n W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2380 360 0 0 {name=l169 lab=qen_b}
 C {lab_pin.sym} 2420 330 0 1 {name=l170 lab=p_n}
 C {lab_pin.sym} 2420 360 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 2420 390 0 1 {name=l172 lab=in_n}
+C {lab_pin.sym} 2420 390 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 540 0 0 {name=Msjoin_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2380 540 0 0 {name=l490 lab=qen}
+C {lab_pin.sym} 2420 510 0 1 {name=l491 lab=sgate_n}
+C {lab_pin.sym} 2420 540 0 1 {name=l492 lab=vss}
+C {lab_pin.sym} 2420 570 0 1 {name=l493 lab=in_n}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 660 0 0 {name=Mspark_n W=1 L=0.15 nf=1}
+C {lab_pin.sym} 2380 660 0 0 {name=l494 lab=qen_b}
+C {lab_pin.sym} 2420 630 0 1 {name=l495 lab=sgate_n}
+C {lab_pin.sym} 2420 660 0 1 {name=l496 lab=vss}
+C {lab_pin.sym} 2420 690 0 1 {name=l497 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=Moutput_n[4:0] W=44.22 L=5.66 nf=1}
 C {lab_pin.sym} 2680 300 0 0 {name=l440 lab=ogate_n}
@@ -391,7 +411,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3420 240 0 0 {name=Mzjoin_n W=1 L=0.15 nf=1}
 C {lab_pin.sym} 3400 240 0 0 {name=l456 lab=qen_b}
 C {lab_pin.sym} 3440 210 0 1 {name=l457 lab=zgate_n}
 C {lab_pin.sym} 3440 240 0 1 {name=l458 lab=vss}
-C {lab_pin.sym} 3440 270 0 1 {name=l459 lab=h_n}
+C {lab_pin.sym} 3440 270 0 1 {name=l459 lab=in_n}
 C {sky130_fd_pr/pfet_01v8.sym} 3420 360 0 0 {name=Mzpark_n W=1 L=0.15 nf=1}
 C {lab_pin.sym} 3400 360 0 0 {name=l460 lab=qen_b}
 C {lab_pin.sym} 3440 330 0 1 {name=l461 lab=sb}
