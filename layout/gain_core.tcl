@@ -425,7 +425,7 @@ proc unit_spec {token} {
         R {lassign [list group replica_$side sa rgate_$side] cell drain source gate}
         O {lassign [list output i_$side sb ogate_$side] cell drain source gate}
         Z {lassign [list zero i_$side sb zgate_$side] cell drain source gate}
-        S {lassign [list small small_$side p_$side $in] cell drain source gate}
+        S {lassign [list small small_$side p_$side sgate_$side] cell drain source gate}
         L {lassign [list large h_$side p_$side h_$side] cell drain source gate}
     }
     set nf [lindex $::cells($cell) 1]
@@ -440,15 +440,22 @@ proc dummy {cell net} {
 
 # Switches at the ends of a matched row: park devices inside the well, join
 # devices in a substrate strip outside it. Each entry is {node join enable},
-# with @ for the side.
-proc switch_ends {switches well} {
+# with @ for the side, and a join of - leaves the join out. Extra joins have
+# no park and go outermost.
+proc switch_ends {switches well extra} {
     foreach side {p n} {
         set parks {}
         set joins {}
+        foreach entry $extra {
+            lassign [string map [list @ $side] $entry] node join enable
+            lappend joins [list nswitch [list $node $join] $enable {}]
+        }
         foreach entry $switches {
             lassign [string map [list @ $side] $entry] node join enable
             lappend parks [list pswitch [list $node $well] $enable {}]
-            lappend joins [list nswitch [list $node $join] $enable {}]
+            if {$join ne "-"} {
+                lappend joins [list nswitch [list $node $join] $enable {}]
+            }
         }
         if {$side eq "n"} {
             set parks [lreverse $parks]
@@ -459,13 +466,13 @@ proc switch_ends {switches well} {
     return [array get ends]
 }
 
-proc matched_row {block well order switches} {
+proc matched_row {block well order switches {extra {}}} {
     global unit_gap switch_gap
     set specs {}
     foreach token $order {lappend specs [unit_spec $token]}
     set cell [lindex $specs 0 0]
     set specs [concat [list [dummy $cell $well]] $specs [list [dummy $cell $well]]]
-    array set ends [switch_ends $switches $well]
+    array set ends [switch_ends $switches $well $extra]
     lassign $ends(p) parks_p joins_p
     lassign $ends(n) parks_n joins_n
     set inner [concat $parks_p $specs $parks_n]
@@ -476,13 +483,14 @@ proc matched_row {block well order switches} {
 }
 
 # Tails and NMOS mirrors: the tails in the vdd well at the centre, the
-# mirrors, bypass and well switches on the substrate on either side
+# mirrors and the quad's park switches on the substrate on either side
 
 set qmirror_tapped [every_other $qmirror_fingers]
 foreach side {p n} {
     set nmos($side) [list \
-        [list nswitch [list h_$side in_$side] qen_b {}] \
-        [list nswitch [list p_$side in_$side] qen_b {}] \
+        [list nswitch [list sgate_$side vss] qen_b {}] \
+        [list nswitch [list h_$side vss] qen_b {}] \
+        [list nswitch [list p_$side vss] qen_b {}] \
         [list qmirror [alternate $qmirror_fingers vss h_$side] small_$side $qmirror_tapped] \
         [list qmirror [alternate $qmirror_fingers vss small_$side] small_$side $qmirror_tapped] \
         [list rmirror [list tail_gate_$side vss] replica_$side {1}] \
@@ -494,7 +502,7 @@ foreach side {p n} {
 }
 set tail_specs [concat $tails(p) [lreverse $tails(n)]]
 set tail_sd {vdd {p_p p_n} {tail_gate_p tail_gate_n} vss {replica_p replica_n} \
-    {small_p small_n} {h_p h_n} {in_p in_n}}
+    {small_p small_n} {h_p h_n} {sgate_p sgate_n}}
 block tails 0 [tallest [concat $nmos(p) $tail_specs]] $tail_sd {qen qen_b}
 row tails [list \
     [list p vss $device_gap $nmos(p)] \
@@ -516,12 +524,16 @@ block b4 [next_base b5] $unit_w $sd {en4 en3 en2 en1}
 matched_row b4 sa $order {{gate4_@ in_@ en4} {gate3_@ in_@ en3} \
     {gate2_@ in_@ en2} {gate1_@ in_@ en1}}
 
-# Group Q and the replicas
+# Group Q and the replicas. The joins of the quad's small gates and of O0's
+# gates sit here too, outermost, because this is the top row that in_p and
+# in_n reach.
 
 set order [concat $q_half $q_centre [lreverse $q_half]]
-set sd {qgate_p in_p sa in_n qgate_n {replica_p replica_n} {rgate_p rgate_n}}
-block q [next_base b4] [height_of group] $sd {qen}
-matched_row q sa $order {{qgate_@ in_@ qen} {rgate_@ in_@ qen}}
+set sd {qgate_p in_p sa in_n qgate_n {replica_p replica_n} {rgate_p rgate_n} \
+    {sgate_p sgate_n} {zgate_p zgate_n}}
+block q [next_base b4] [height_of group] $sd {qen qen_b}
+matched_row q sa $order {{qgate_@ in_@ qen} {rgate_@ in_@ qen}} \
+    {{zgate_@ in_@ qen_b} {sgate_@ in_@ qen}}
 
 # Quad pairs: each side in its own well on its own p net, small and large
 # devices interleaved about one centroid
@@ -531,7 +543,7 @@ foreach side {p n} {
     set specs {}
     foreach token $quad_order {lappend specs [unit_spec $token$side]}
     block quad_$side [next_base $previous] [tallest $specs] \
-        [list p_$side small_$side h_$side in_$side] {}
+        [list p_$side small_$side h_$side sgate_$side] {}
     set x [fmt [expr {-[span_of $unit_gap $specs] / 2}]]
     set right [lay quad_$side $x $unit_gap $specs]
     well n p_$side $x $right quad_$side
@@ -545,10 +557,27 @@ set specs {}
 foreach token $order {lappend specs [unit_spec $token]}
 set sd {ogate_p i_p sb i_n ogate_n zgate_p zgate_n {h_p h_n}}
 block output [next_base quad_n] [tallest $specs] $sd {qen qen_b}
-matched_row output sb $order {{ogate_@ h_@ qen} {zgate_@ h_@ qen_b}}
+matched_row output sb $order {{ogate_@ h_@ qen} {zgate_@ - qen_b}}
 
-# Risers: vertical metal3 in a channel on each side, one lane per net,
-# lanes reused where the nets' spans do not overlap
+# Risers: vertical metal3 in a channel on each side, one lane per net.
+# Lanes are filled in the order of riser_rank and reused where spans do not
+# overlap. in_p and in_n take the innermost lane, so their tracks stay
+# short, and the quad's p and h go outermost, away from them.
+
+set riser_rank {in sgate zgate qen qen_b sa replica small}
+
+proc riser_rank_of {net} {
+    set k [lsearch -exact $::riser_rank [regsub {_[pn]$} $net ""]]
+    return [expr {$k < 0 ? [llength $::riser_rank] : $k}]
+}
+
+proc lane_free {spans y1 y2} {
+    foreach span $spans {
+        lassign $span a b
+        if {$y1 < $b + 1.0 && $a < $y2 + 1.0} {return 0}
+    }
+    return 1
+}
 
 set left_edge 0
 set right_edge 0
@@ -574,24 +603,21 @@ set risers {}
 foreach net [lsort [array names span]] {
     if {[llength $span($net)] < 2} continue
     set side [expr {[string match *_n $net] || $net eq "vss" ? "right" : "left"}]
-    lappend risers [list $net $side [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+    lappend risers [list $net $side [tcl::mathfunc::min {*}$span($net)] \
+        [tcl::mathfunc::max {*}$span($net)] [riser_rank_of $net]]
 }
-foreach riser [lsort -real -index 2 $risers] {
+set risers [lsort -integer -index 4 [lsort -real -index 2 $risers]]
+foreach riser $risers {
     lassign $riser net side y1 y2
-    set lane [llength $lanes($side)]
-    set k 0
-    foreach last $lanes($side) {
-        if {$last + 1.0 < $y1} {
-            set lane $k
-            break
-        }
-        incr k
+    set lane 0
+    foreach spans $lanes($side) {
+        if {[lane_free $spans $y1 $y2]} break
+        incr lane
     }
     if {$lane == [llength $lanes($side)]} {
-        lappend lanes($side) $y2
-    } else {
-        lset lanes($side) $lane $y2
+        lappend lanes($side) {}
     }
+    lset lanes($side) $lane [concat [lindex $lanes($side) $lane] [list [list $y1 $y2]]]
     if {$side eq "left"} {
         set x [expr {$left_edge - 1.0 - $lane * $riser_pitch}]
     } else {

@@ -4,7 +4,7 @@ The gain core is drawn by `layout/gain_core.tcl`, one Magic script that places t
 
 ![gain_core layout](../plots/gain_core_layout.png)
 
-The picture is made by `make layout-plot` (`scripts/plot_layout.py`, KLayout with the PDK's layer colours). The block is 280.2 um wide and 170.9 um tall, 47,883 um2 against a budget of 50,000 um2.
+The picture is made by `make layout-plot` (`scripts/plot_layout.py`, KLayout with the PDK's layer colours). The block is 285.5 um wide and 171.3 um tall, 48,906 um2 against a budget of 50,000 um2.
 
 ## Floorplan
 
@@ -12,13 +12,13 @@ The block has seven rows, each on one baseline and centred on the block's vertic
 
 | Row, bottom to top | Devices | Well | Width (um) |
 |---|---|---|---|
-| Tails | Mtail[15:0] of each side as one 16-finger device, with Mtaildiode and Mtailoff, in the middle. Mqcopy, Mqmirror, Mrcopy, Mrmirror, Mbypass and Mwell of each side on the substrate outside them | n-well on `vdd`, substrate strips on `vss` | 216.4 |
+| Tails | Mtail[15:0] of each side as one 16-finger device, with Mtaildiode and Mtailoff, in the middle. Mqcopy, Mqmirror, Mrcopy, Mrmirror, Mwell, Mbypass and Mspark of each side on the substrate outside them | n-well on `vdd`, substrate strips on `vss` | 219.1 |
 | Groups B5 and B0 | 66 units between two dummies, with Mpark5 and Mpark0 at the well's ends and Mjoin5 and Mjoin0 outside | n-well on `sa` | 268.0 |
 | Groups B1 to B4 | 60 units between two dummies, with Mpark1 to Mpark4 and Mjoin1 to Mjoin4 | n-well on `sa` | 254.4 |
-| Group Q | 16 units of group Q and the two replicas between two dummies, with Mqpark and Mrpark, and Mqjoin and Mrgate outside | n-well on `sa` | 265.5 |
+| Group Q | 16 units of group Q and the two replicas between two dummies, with Mqpark and Mrpark, and Mqjoin, Mrgate, Msjoin and Mzjoin outside | n-well on `sa` | 270.1 |
 | Quad, p side | Msmall_p[7:0] and Mlarge_p[7:0] | n-well on `p_p` | 254.1 |
 | Quad, n side | Msmall_n[7:0] and Mlarge_n[7:0] | n-well on `p_n` | 254.1 |
-| Outputs | Moutput[4:0] and Mzero[4:0] of both sides between two dummies, with Moutpark and Mzpark, and Moutjoin and Mzjoin outside | n-well on `sb` | 233.9 |
+| Outputs | Moutput[4:0] and Mzero[4:0] of both sides between two dummies, with Moutpark and Mzpark, and Moutjoin outside | n-well on `sb` | 231.7 |
 
 The script splits a wide device into the fewest fingers no taller than 19 um (27 um for Moutput, because a third finger would make the output row the widest). The taps above and below each row then keep every diffusion within the latch-up distance without column taps.
 
@@ -34,11 +34,11 @@ The script splits a wide device into the fewest fingers no taller than 19 um (27
 | Mqmirror, Mqcopy | 2 fingers of 24/16 |
 | Switches, Mtaildiode, Mrmirror, Mrcopy | 1 finger, as in the schematic |
 
-netgen merges parallel fingers and devices before it compares sizes, so the 32 fingers of one side's Mlarge compare as one device of W = 568 um with the schematic's eight devices of 71 um. With Msmall and Moutput each at 20 % below or above their width of 44.22 um (35.38 to 53.06 um), a rerun of the script gives 46,644 to 49,121 um2 and passes DRC and LVS against a netlist with the same change. Msmall then takes two fingers below 38 um.
+netgen merges parallel fingers and devices before it compares sizes, so the 32 fingers of one side's Mlarge compare as one device of W = 568 um with the schematic's eight devices of 71 um. With Msmall and Moutput each at 20 % below or above their width of 44.22 um (35.38 to 53.06 um), a rerun of the script gives 47,645 to 50,168 um2 and passes DRC and LVS against a netlist with the same change (`signoff run signoff/gain_core.toml --only drc,lvs` on a copy of the project). Msmall then takes two fingers below 38 um. Note that the upper end is 168 um2 over the budget, because the quad and output rows grow with the fingers of Msmall and Moutput.
 
 Each row's devices are aligned with the top of the row. Its tracks (metal2, one net each) run across the top of the diffusion, and each S/D stripe gets one via where it crosses its own net's track. A gate whose net has a track in the row reaches it with a metal1 stub down over its own gate, which needs L of 0.5 um or more. The switches' gates rise to tracks above the pads instead, so the enables run above their rows. Short devices have their stripes lengthened downwards to reach the tracks.
 
-Each group's park switch sits at the end of its own row inside the well, and its join switch in a substrate strip just outside, so a group's gate net never leaves its row. Only in, p, h, small, replica, sa, qen and qen_b go from row to row, on metal3 risers in a channel on each side of the block: p-side nets, `sa`, `qen` and `qen_b` on the left and n-side nets on the right. In the input rows each of in_p and in_n lies between the sa track and its own side's gate track (`gate5_p in_p sa in_n gate5_n` from the top of the B5 row), so that both see the same neighbours.
+Each group's park switch sits at the end of its own row inside the well, and its join switch in a substrate strip just outside, so a group's gate net never leaves its row. The nets that go from row to row run on metal3 risers in a channel on each side of the block, p-side nets, `sa`, `qen` and `qen_b` on the left and n-side nets on the right. They are in, sgate, zgate, p, h, small, replica, sa, qen and qen_b. The script fills the lanes of a channel in that order of priority (in, sgate, zgate, qen, qen_b, sa, replica, small, then p and h), reusing a lane where two spans do not overlap. in_p and in_n therefore take the innermost lane on their side, where their tracks are shortest, with sgate next to them, and p and h go to the two outermost lanes. In the input rows each of in_p and in_n lies between the sa track and its own side's gate track (`gate5_p in_p sa in_n gate5_n` from the top of the B5 row), so that both see the same neighbours.
 
 Every well and substrate strip has a tap strip under its devices, which the source stripes contact directly, and one above the gate pads, strapped at both ends to the well net's track. This keeps every diffusion within 15 um of a tap (LU.2 and LU.3). Growing the taps of the GDS by 15 um in KLayout (n-taps for PMOS diffusion, p-taps for NMOS) leaves no diffusion uncovered, and only the tails and the Mqmirror pairs reach past 12 um. The substrate strips of the matched rows carry no metal. They reach `vss` through the substrate, which the tails row's strips tie to the vss track.
 
@@ -68,6 +68,10 @@ Five units a side cannot share one centroid, so both sets are point-symmetric, w
 
 Each quad row is `S L L S S L L S S L L S S L L S`, so the small and large devices of a side share the row centre.
 
+## Quad bypass
+
+Below code 48 the quad of each side is cut off from its input node, and its island (`p`, `h` and `sgate` of that side) is held at `vss`. Mwell, Mbypass and Mspark do the holding. They sit with the mirrors in the tails row, next to the vss track, and p, h and sgate reach them on their risers. The two switches on the input node itself sit outermost in the Q row's join strips. They are Msjoin, which joins sgate to in from code 48 (qen), and Mzjoin, which joins zgate, the gate net of O0, to in below code 48 (qen_b). The Q row is the top row that in_p and in_n reach, so the input risers span only the B5, B1 to B4 and Q rows, and sgate and zgate carry the connection on up to the quad and output rows. This keeps every p and h wire out of the rows and lanes of the input nets. The extraction below finds less than 0.01 fF between in and p or h of either side.
+
 ## Ports
 
 Ports are labelled in the top cell at the top of their riser or at the left end of their track. Inner nets carry labels too, so that `h_p`, `p_p` and the others keep their names in the extracted netlist.
@@ -75,7 +79,7 @@ Ports are labelled in the top cell at the top of their riser or at the left end 
 | Port | Layer | Where |
 |---|---|---|
 | vdd, vss | metal2 | tails row |
-| in_p, in_n | metal3 | riser from the tails row to the quad row of its side |
+| in_p, in_n | metal3 | riser from the B5 row to the Q row |
 | i_p, i_n | metal2 | output row |
 | sa | metal3 | riser from the B5 row to the Q row |
 | sb | metal2 | output row |
@@ -90,36 +94,47 @@ Sign-off of the extracted layout (`signoff run signoff/gain_core.toml`) ends in 
 | Check | Result |
 |---|---|
 | DRC | no violation in the PDK's KLayout deck or in Magic's full rules |
-| LVS | 284 devices and 16 ports match |
-| Area | 47,883 um2 (goal at most 50,000) |
+| LVS | 288 devices and 16 ports match |
+| Area | 48,906 um2 (goal at most 50,000) |
 | core_peak_error at tt, ss_cold, ff_hot | 0.156, 0.096, 0.568 % FS (at most 1.5) |
 | Planted fault open_quad_well | caught by LVS |
 
-`benches/core.sp` with ideal neighbours (`signoff sim signoff/gain_core.toml core --corner CORNER` on the extracted layout, and with `--schematic` for the schematic column):
+`benches/core.sp` with ideal neighbours, from the same sign-off run for the extracted column and from `signoff sim signoff/gain_core.toml core --corner tt,ss_cold,ff_hot --schematic` for the schematic column:
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| Gain, code 1 | tt | 0.9919 | 0.9918 |
+| Gain, code 1 | tt | 0.9918 | 0.9919 |
 | Gain, code 8 | tt | 0.9983 | 0.9983 |
 | Gain, code 47 | tt | 0.9991 | 0.9991 |
-| Gain, code 48 | tt | 0.9900 | 0.9899 |
+| Gain, code 48 | tt | 0.9901 | 0.9900 |
 | Gain, code 63 | tt | 0.9965 | 0.9964 |
+| Gain, code 1 | ss_cold | 0.9957 | 0.9959 |
 | Peak error, code 63 (% FS) | tt | 0.152 | 0.156 |
 | Peak error, code 63 (% FS) | ss_cold | 0.093 | 0.096 |
 | Peak error, code 63 (% FS) | ff_hot | 0.569 | 0.568 |
 
-At ss_cold the extracted run reports a gain of 10.06 at code 1, against 0.9959 on the schematic. This is a second DC solution of the bench, not a fault of the drawing. The bench feeds `sb` from an ideal 1 uA source, which can hold `sb` at 2.28 V, above vdd, where Mzpark conducts and feeds the input nodes through Mzjoin and Mbypass. Both netlists have both solutions, and which one ngspice finds depends on the order of the devices. Given the other one as a node set, it puts the schematic at 10.07 and the extracted layout at 0.9960. In the channel S_B is fed from vdd and cannot rise above it.
-
-Extracted wiring capacitance (`signoff extract signoff/gain_core.toml gain_core`, every capacitor on the net in `build/extracted/gain_core.spice`):
+Extracted wiring capacitance of the layout (`signoff extract signoff/gain_core.toml gain_core`, every capacitor on the net in `build/extracted/gain_core.spice`):
 
 | Net | Wiring (fF) | Of which to vss | Largest to another net |
 |---|---|---|---|
-| in_p / in_n | 642 / 643 | 9 / 12 | 274 / 267 to sa |
-| h_p / h_n | 191 / 193 | 9 / 9 | 104 to p_p / p_n |
-| p_p / p_n | 917 / 912 | 592 / 599 | 104 to h_p / h_n |
-| sa | 2797 | 1706 | 274 to in_p |
-| sb | 825 | 629 | 42 each to ogate_p and ogate_n |
+| in_p / in_n | 487 / 485 | 0 / 0 | 273 / 267 to sa |
+| h_p / h_n | 192 / 194 | 10 / 9 | 113 / 115 to p_p / p_n |
+| p_p / p_n | 914 / 915 | 597 / 599 | 113 / 115 to h_p / h_n |
+| sgate_p / sgate_n | 166 / 169 | 13 / 14 | 76 to p_p / p_n |
+| zgate_p / zgate_n | 70 / 66 | 7 / 7 | 23 / 22 to sb |
+| sa | 2801 | 1705 | 273 to in_p |
+| sb | 824 | 629 | 42 each to ogate_p and ogate_n |
 
-The part to `vss` is mostly the n-well's junction to the substrate, which Magic extracts as a capacitor to `vss` (0.12 fF per um2 of well). On in_p and in_n most of it is the drain stripes of 71 devices a side (63 units and group Q) and the input tracks, three rows long, over the sa well.
+The part to `vss` is mostly the n-well's junction to the substrate, which Magic extracts as a capacitor to `vss` (0.12 fF per um2 of well). Most of in_p's and in_n's wiring is the drain stripes of 71 devices a side (63 units and group Q) and the input tracks, three rows long, over the sa well. The next largest part is the coupling to the groups' own gate nets in the same rows.
 
-Below code 48 Mbypass, Mwell and Mzjoin join in, h, p and zgate of a side into one node (and Mjoin0 adds gate0 at code 1). At code 1 that node carries 1.39 pF (p) and 1.38 pF (n) of wiring to other nets, of which 0.59 pF is the quad well's junction to the substrate. The plain block deck `benches/block/gain_core_ac.sp` (tt, code 1, with its netlist include pointed at `build/extracted/gain_core.spice`) gives 4.33 pF on in_p and a -3 dB bandwidth of 51.9 kHz, against 3.08 pF and 72.8 kHz on the schematic. Without the quad wells' capacitors to `vss` the extracted figure would be 3.74 pF. The channel's bandwidth bench with the extracted core (`signoff sim` at tt on a copy of `signoff/torus_vga.toml` whose gain_core entry takes the layout) gives 4.40 pF against the node_capacitance row's 4.0 pF, and 50.7 kHz against the 50 kHz of bandwidth_code1 (3.15 pF and 70.5 kHz with the core's schematic, `signoff sim signoff/torus_vga.toml bandwidth --corner tt`). The revision-4 quad has more than four times the gate area of revision 3's, and its well hangs on G at every code below 48, so the drawn core misses node_capacitance until the schematic changes.
+Below code 48 Mzjoin joins zgate to in of its side, and at code 1 Mjoin0 adds gate0, so the input node carries 575 fF (p) and 566 fF (n) of wiring to other nets, 280 and 274 fF of it to `sa`. The quad's well and wiring no longer hang on it. From code 48 Msjoin adds sgate, whose 0.17 pF sits mostly on the quad's own nets.
+
+The channel's bandwidth bench at code 1 was run with the extracted core on a copy of `signoff/torus_vga.toml` whose gain_core entry takes `layout = "build/layout/gain_core.gds"` and `parasitics = "c"` (`signoff sim COPY bandwidth --corner CORNER`), and with the core's schematic on `signoff/torus_vga.toml` itself. The node capacitance includes the receiver's 1 pF.
+
+| Corner | c_node_pf, schematic | c_node_pf, extracted | f3db_khz, schematic | f3db_khz, extracted |
+|---|---|---|---|---|
+| tt | 2.77 | 3.32 | 80.0 | 67.1 |
+| ss_cold | 2.85 | 3.39 | 83.7 | 71.0 |
+| ff_hot | 2.71 | 3.26 | 78.2 | 65.2 |
+
+Both rows are met at every corner, the node capacitance at most 4.0 pF and the bandwidth at least 50 kHz. The extracted layout adds about 0.55 pF to each input node, which is the wiring above. The plain block deck `benches/block/gain_core_ac.sp` (tt, code 1, ideal neighbours) agrees, with 2.71 pF and 82.9 kHz on the schematic and 3.25 pF and 69.1 kHz with its netlist include pointed at `build/extracted/gain_core.spice`.
