@@ -1,11 +1,14 @@
-* torus-vga gain-code steps from 1 to 63, at both range boundaries and at the 15 and 47 carries, x_i = 0.5
+* torus-vga gain-code steps from 1 to 63, at the 7, 15 and 31 carries and the quad range edge 47 to 48, x_i = 0.8 of each code
 .include spice/torus_vga.spice
 .include benches/fixture.spice
 .include benches/channel.spice
 .param code=1
 
 vsupply vdd_src 0 {vdd}
-vxi xi_ctl 0 0.5
+
+* The receiver is scaled to the code in force, so x_i stays at 0.8 of that code's
+* I_A. The fixture's receiver takes I_A at code 1.
+bxi xi_ctl 0 v=0.8*(v(b0) + 6*v(b1) + 8*v(b3) + 16*v(b4) + 32*v(b5))
 
 * codes 1, 63, 1, then 7, 8, 7, 15, 16, 15, 31, 32, 31 and 47, 48, 47 from 0, 100 and
 * 300 us, then from 500 us in blocks of 500 us (100 us lead-in, 200 us up, 200 us back),
