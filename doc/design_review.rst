@@ -12,7 +12,9 @@ built here: switched input segments, a quad bypassed below code 32 and an output
 pair that follows the quad enable. Revision 3 as built was read by one more
 reviewer who had no part in it (R20 to R23). Revision 4 of the plan, which
 holds the gain at every code, was read by one more such reviewer (R24), and
-revision 4 as built by another (R27 and R28).
+revision 4 as built by another (R27 and R28). The resized code-63 loop, the
+gate-switched output sets and the quad held at vss below code 48 were read by one
+more (R33 and R34).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -230,9 +232,8 @@ is not built yet, and the item stands in ``signoff/pending``.
      - blocks the own rows gain_every_code and gain_step_max at ff_hot
      - The B groups extend to B5 (32 units, codes 32 to 47, en5 = d5 and not d4),
        and the quad range becomes 48 to 63 (qen = d5 and d4). On the revision-4
-       schematic core the gain stays within 0.982 to 1.001 at every code and corner,
-       and the largest step is 1.68 times its nominal (47 to 48, ff_hot). The drawn
-       core is not redrawn yet, and stands in ``signoff/pending``.
+       drawn revision-4 core the gain stays within the own rows at every code and
+       corner (figures in ``doc/datasheet.md``).
      - gain_sweep bench at every corner (rows gain_every_code, gain_step_min,
        gain_step_max), step bench 47 to 48, bandwidth bench's node capacitance
    * - R27
@@ -250,3 +251,23 @@ is not built yet, and the item stands in ``signoff/pending``.
        step from code 55 to 56 should then raise the gain, against gain_step_min) is
        not yet tried.
      - faults check of ``signoff/torus_vga.toml`` at every corner
+   * - R33
+     - At ss_cold with x_i = 0.8, the 47 to 48 step puts the output at 1.36 times its
+       final value 20 us after the edge, and it settles within 10 mV only after
+       34.9 us (26.4 us at ff_hot, schematic core). The side with the smaller current starts its
+       quad late, because its tail gate slews down from vdd on the replica's I2/8.
+       The core before the quad was held at vss gives the same times.
+     - degrades margin (the gain-control loop's 20 us blanking after a load)
+     - Open. The code_step rows (100 us) are met. A start current for the tail gate,
+       or a blanking time taken from this step, belongs to the gain-control loop.
+     - step bench at every corner, 47 to 48 at x_i = 0.8 of the code
+   * - R34
+     - The step bench held the receiver at 0.5 of code 1's I_A, so x_i was 0.0104
+       at code 48 and the 10 mV settling window was about as large as the signal.
+       It read 12.9 us for the 47 to 48 step at ss_cold, where 34.9 us is the real
+       figure at x_i = 0.8.
+     - degrades margin (code_step_up could not see R33)
+     - The bench scales the receiver to the code in force, so x_i is 0.8 of each
+       code's I_A. The 47 to 48 step now reads 34.5, 39.5 and 30.5 us at tt,
+       ss_cold and ff_hot (extracted core), inside the 100 us rows.
+     - step bench at every corner (rows code_step_up, code_step_down)

@@ -172,11 +172,12 @@ module gain_code_tb;
         @(negedge clk);
         load = 1'b0;
 
-        // code steps that the model follows, in each range and across one
+        // code steps across the quad range edge and inside each range
         check_step(63, 32, 0.4);
         check_step(40, 20, 0.35);
         check_step(31, 12, 0.3);
         check_step(3, 6, 0.8);
+        check_step(50, 61, 0.7);
 
         $display("failures = %0d", failures);
         $finish;

@@ -2,13 +2,13 @@
 
 ## Gain core
 
-The gain of a translinear cell is the ratio of its input side's dV_SG/d ln I to its output pair's, and the kit's pfet_01v8 holds that slope within a few percent only from 10 to 100 nA per square. The first cut ran one input pair over 1.6 to 100 nA per square and missed the gain rows at codes 1 and 8 by 31 % and 12 %. Revision 3 keeps every loop device in the band. One input unit per side runs alone below code 8 and all eight from code 8, the quad is bypassed below code 32, and three of the eight output units drop out when the quad comes on. Every loop device is one unit, W/L = 17.69/2.83 um, so the model's binning treats them alike. The sizes, the k sweep, the two output-density schemes and the bandwidth of a gate-switched against a drain-switched segment are in `doc/blocks/gain_core.md`, and the drawn floorplan in `doc/blocks/gain_core_layout.md`.
+The gain of a translinear cell is the ratio of its input side's dV_SG/d ln I to its output pair's, and the kit's pfet_01v8 holds that slope within a few percent only from 10 to 100 nA per square. The first cut ran one input pair over 1.6 to 100 nA per square and missed the gain rows at codes 1 and 8 by 31 % and 12 %. Revision 3 kept every loop device in the band with two switched input segments, but its input density still spanned up to 7:1 inside a code range, which let the gain drift to 1.087 at code 7 at ff_hot. Revision 4 runs codes 1 to 47 on binary input groups of 1 to 32 units, so every active unit carries 80 nA at every code, against an output set at the same 12.8 nA per square. Codes 48 to 63 run group Q with the quad and the output set O1, at four times the unit's area for offset. The sizes, the k and O1 sweep, the offset budget and the quad's bypass are in `doc/blocks/gain_core.md`, and the drawn floorplan in `doc/blocks/gain_core_layout.md`.
 
 The I_B source in `sa_regulator` holds its reference device's drain at S_A's level, which is where the gain core puts S_B at every code, so I_B tracks the bias current within 0.25 % (`doc/blocks/sa_regulator.md`). At power-up the bias block's `start` output holds a pull-down of about 1 uA on each input node until the DAC sinks its current, which keeps the receiver's current from charging the input nodes (`doc/blocks/bias_dac.md`). Start-up at code 1 now settles in 23 to 27 us against 116 to 199 us in the first cut.
 
 ## Headroom at the corners
 
-The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1, 7, 8, 31, 32 and 63 and x_i = 0 and +-0.8, and gates at every corner. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks, the DAC's bit inverters and decode, the bias block's start timer, the gain core's switches). From `signoff run signoff/torus_vga.toml` (extracted gain core, other leaves schematic):
+The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1, 8, 15, 16, 31, 32, 47, 48 and 63 and x_i = 0 and +-0.8, and gates at every corner. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks, the DAC's bit inverters and decode, the bias block's start timer, the gain core's switches). From `signoff run signoff/torus_vga.toml` (extracted gain core, other leaves schematic):
 
 | Corner | Smallest margin (mV) | Device | Where |
 |---|---|---|---|
@@ -20,7 +20,7 @@ The input node at ss_cold falls to 0.20 V at code 63 and to 0.21 V at code 7 wit
 
 ## Code steps and the S_A regulator
 
-The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, from 7 to 8 and back and from 31 to 32 and back, with 10 ns edges on the bits through 1 kOhm, at x_i = 0.5, and holds each code for 200 us. It prints the time until both outputs stay within 10 mV of their value at the end of the step, and counts a step whose outputs still drift by more than 2 mV over its last 20 us as unsettled. The slowest step at every corner is the fall from 63 to 1, the S_A regulator's load step, at 18.8 to 20.1 us. S_A dips by 312 to 330 mV on the rise from 1 to 63, when the quad's tails start, and recovers within the step's settling.
+The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, and from 7 to 8, 15 to 16, 31 to 32 and 47 to 48 and back, with 10 ns edges on the bits through 1 kOhm, and holds each code for 200 us. The receiver is scaled to the code in force, so x_i is 0.8 of each code's I_A. It prints the time until both outputs stay within 10 mV of their value at the end of the step, and counts a step whose outputs still drift by more than 2 mV over its last 20 us as unsettled. On the drawn revision-4 core the slowest steps are the fall from 63 to 1, the S_A regulator's load step, at 53.6, 62.5 and 46.0 us, and the rise from 47 to 48, where the quad starts, at 34.5, 39.5 and 30.5 us, at tt, ss_cold and ff_hot (`signoff sim signoff/torus_vga.toml step --corner CORNER`). The 47 to 48 step is slow because the side with the smaller current starts its quad tail on its replica's I2/8 (review finding R33).
 
 ## Crossings
 

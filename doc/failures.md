@@ -180,7 +180,7 @@ The gain sweep over every code (bench `gain_sweep` of `signoff/torus_vga.toml`, 
 
 Cause: within each range of the code (1 to 7, 8 to 31 and 32 to 63) the input devices' density rises with the code by up to 7:1 while the output pair's stays fixed. At ff the kit's slope rises by about 4 % per e-fold of density, so the two slopes part by 8.7 %, 5.2 % and 4.1 % over the three ranges, which is the drift measured. The cause has not been checked on a block bench.
 
-Fix: revision 4 of the gain core (`doc/blocks/gain_core.md`). Codes 1 to 47 run binary input groups B0 to B5, each switched at its gate, so every active input unit carries 80 nA at x_i = 0 at every code and the output set O0 sits at the same density. The quad runs only at codes 48 to 63 with group Q and the output set O1. On the schematic core the worst code is 0.989 (code 48) at tt, 0.995 (code 1) at ss_cold and 0.982 (code 48) at ff_hot, and the largest step is 1.42, 1.01 and 1.68 times its nominal (`signoff sim signoff/torus_vga.toml gain_sweep --corner CORNER`, schematic core). The own rows `gain_every_code` and `gain_step_max` are met at every corner. The drawn core is still revision 3, so these figures are not yet on the extracted layout.
+Fix: revision 4 of the gain core (`doc/blocks/gain_core.md`). Codes 1 to 47 run binary input groups B0 to B5, each switched at its gate, so every active input unit carries 80 nA at x_i = 0 at every code and the output set O0 sits at the same density. The quad runs only at codes 48 to 63 with group Q and the output set O1. On the schematic core the worst code is 0.989 (code 48) at tt, 0.995 (code 1) at ss_cold and 0.982 (code 48) at ff_hot, and the largest step is 1.42, 1.01 and 1.68 times its nominal (`signoff sim signoff/torus_vga.toml gain_sweep --corner CORNER`, schematic core). The own rows `gain_every_code` and `gain_step_max` are met at every corner, and they are now judged on the drawn revision-4 core (`doc/datasheet.md`).
 
 ## Netlisting stopped without a message
 
@@ -189,3 +189,52 @@ After the revision-4 decode was put into `xschem/dac.sch`, xschem exited with st
 Cause: one `lab_pin` line had been duplicated in the edit, and xschem stops on an overlapped instance. The message appears only with `-l logfile`.
 
 Fix: the duplicate was removed. When netlisting fails with an empty log, run xschem again with `-l`.
+
+## Four times the loop area moved the code-63 placement
+
+Giving group Q, the quad devices, O1 and the quad mirrors four times their area at the same W/L (Q units 35.38/5.66 in place of 17.69/2.83) raised the peak error at code 63 from 0.30 % to 0.66 % at tt and 0.70 % at ff_hot, with a quad improvement of 1.6, 2.4 and 4.2 at tt, ss_cold and ff_hot (`signoff sim signoff/torus_vga.toml quad --corner CORNER`, schematic core, k = 0.95 and O1 at 16 nA per square as before).
+
+Cause: the slope is the same at any L, but the longer devices sit in another bin of the kit's model, and the fitted error at tt went from a1 = -0.63, a3 = +0.53 to a1 = -0.55, a3 = +0.14 (% FS), so the old k and O1 density no longer place a1 near -0.48 a3.
+
+Fix: k and the O1 density were swept again (next entry). With k = 0.8 and O1 at 12.8 nA per square the peak error is 0.22 %, 0.11 % and 0.49 % at tt, ss_cold and ff_hot.
+
+## Quad improvement at ss_cold stays below 5
+
+The stretch row `quad_improvement` asks for at least 5 at every corner. The schematic core as built gives 6.05 at tt, 3.38 at ss_cold and 7.32 at ff_hot (`signoff sim signoff/torus_vga.toml quad --corner CORNER`). Three attempts are recorded. Each ran the quad bench's netlists at the corner with the widths of Msmall, Mlarge and Moutput changed, and took the peak errors with `measure/post.tcl improvement`.
+
+| Attempt | What was varied | Runs | Best worst-corner improvement |
+|---|---|---|---|
+| 1 | k from 0.7 to 0.9 (Msmall W 50.5 to 39.3 um) and O1 from 20 to 10.2 nA per square (W 28.3 to 55.3 um), c k = 1/4 | 58 runs | 3.48 at ss_cold (k = 0.8, O1 W 44.2 um) |
+| 2 | c k = 1/3 and 1/6 (Mlarge W 53.25 and 106.5 um), k from 0.65 to 0.85, O1 W 44.2 to 55.3 um | 18 runs, ss_cold only | 3.05 at ss_cold |
+| 3 | c k = 1/3 and 2/7 (Mlarge W 53.25 and 62.1 um), k from 0.6 to 0.7, O1 W 44.2 to 50.5 um | 54 runs | 2.73 (ff_hot) |
+
+Cause: at ss_cold the shorted cell's own peak error is only 0.29 % to 0.41 %, so a factor of 5 needs a corrected error of 0.06 % to 0.08 %. With a1 and a3 placed against each other the corrected error still has a fifth-order residual of about 0.1 % at |x_i| = 0.7, and a stronger quad that would cut it at ss_cold over-corrects a3 at tt (a3 = +0.3 to +0.6 % FS with the quad against -0.6 to -0.8 without). Attempt 1's best point was kept (k = 0.8, Msmall 44.22/5.66, O1 44.22/5.66, c k = 1/4).
+
+Status: unmet, best figure 3.38 at ss_cold on the schematic core. The row is a stretch row and gates nothing.
+
+## Quad well on the input node broke the node-capacitance row
+
+With the code-63 loop at four times its area, the first drawing of revision 4 passed its own sign-off, but the channel on the extracted core gave 4.40 pF on each input node at code 1 against the 4.0 pF row, and 50.7 kHz of bandwidth against 50 kHz (`signoff sim` of the bandwidth bench at tt on a copy of the channel configuration that took the layout, 3.15 pF and 70.5 kHz on the schematic).
+
+Cause: below code 48 the quad was bypassed by tying H and its well P to G. The quad's well now has about 0.59 pF of junction to the substrate a side, which the schematic does not carry, and all of it sat on G.
+
+Fix: below code 48 the quad is held at vss as one island. P and H are pulled to vss, and the small devices' gates, which were wired to G, get their own join switch to G and a pull-down. G then sees only the switches' drains, and the node capacitance on the extracted core is 3.32, 3.39 and 3.26 pF at tt, ss_cold and ff_hot, with 67.1, 71.0 and 65.2 kHz.
+
+## Layout slips in the revision-4 drawing
+
+Three slips were met while drawing the revision-4 core, each found by LVS or by the extracted netlist:
+
+| Slip | Cause | Fix |
+|---|---|---|
+| Mlarge drawn 4 % narrow (LVS: W = 544 um against 568 um in all) | `expr {71 / 4}` in Tcl is an integer division, so each finger came out 17.0 um wide instead of 17.75 um | every per-finger width is computed with `double()` |
+| O1's p and n centroids 8 um apart | the point-symmetric order was chosen by slot, but O1 is split around the narrower O0 units, so the slots are not evenly spaced | the order is chosen by the drawn positions, 1.91 um apart with equal second moments |
+| in_p had 47 fF more to sa than in_n | only in_p's track ran next to the sa track | the tracks run gateK_p, in_p, sa, in_n, gateK_n, 274 and 267 fF |
+
+## Second operating point of the core bench at code 1
+
+The core bench with ideal neighbours (`benches/core.sp`) gave a gain of 10.06 at code 1 at ss_cold on the extracted core, where about 0.996 belongs.
+
+Cause: the bench feeds S_B from an ideal 1 uA source, which can also balance with sb at about 2.28 V, above vdd. The parked output set's park switch then conducts into G. Both netlists have both solutions.
+
+Fix: the bench starts sb at vdd - 0.3 V with a node set. In the channel, I_B comes from a PMOS that cannot lift sb above vdd.
+

@@ -27,9 +27,9 @@ The self-checking testbench (`benches/logic/gain_code_tb.sv`) drives the channel
 | code 0 | written after 40 reads 1, and the model's output after 60 us matches x_i = i_in / 160 nA |
 | load low | `code_in` changes for three cycles with `load` low, `code` holds |
 | reset during a load | `rst_n` falls a quarter period before the edge with `load` high: `code` is 63 at once and after the edge, and the first edge after release loads the waiting code |
-| code steps | 63 to 32 at x_i = 0.4, 40 to 20 at 0.35 (across the range boundary at 32), 31 to 12 at 0.3 and 3 to 6 at 0.8, loaded through the register with i_in held |
+| code steps | 63 to 32 at x_i = 0.4 (across the quad range edge at 47 to 48), 40 to 20 at 0.35, 31 to 12 at 0.3 and 3 to 6 at 0.8 (inside the binary range), and 50 to 61 at 0.7 (inside the quad range), loaded through the register with i_in held |
 
-After each code step we wait 60 us (the model's pole has a time constant of about 2.2 us) and check the differential output against x_i x 0.8 V. The tolerance is 5 % of the expected value plus 12 mV, because the model's gain factor may be 4 % off 1 at any code (the specification's gain band, taken at every code), R_f at tt is within 1 % of 800 kOhm, and its error terms stay within 1.5 % of full scale (12 mV). The ratio of the outputs at the new and old codes must then equal N_old/N_new, which is the gain law I_B/I_A with i_in held. R_f cancels in the ratio, so its tolerance is the gain band at both codes (8 %) plus the 12 mV taken at each of the two outputs, 13.6 to 14.9 % for these steps. A code wrong by a factor of 2, a step in the wrong direction or a model that ignores the code fails.
+After each code step we wait 60 us (the model's pole has a time constant of about 2.2 us) and check the differential output against x_i x 0.8 V. The tolerance is 5 % of the expected value plus 12 mV, because the model's gain factor may be 4 % off 1 at any code (the specification's gain band, taken at every code), R_f at tt is within 1 % of 800 kOhm, and its error terms stay within 1.5 % of full scale (12 mV). The ratio of the outputs at the new and old codes must then equal N_old/N_new, which is the gain law I_B/I_A with i_in held. R_f cancels in the ratio, so its tolerance is the gain band at both codes (8 %) plus the 12 mV taken at each of the two outputs, 12.8 to 14.9 % for these steps. A code wrong by a factor of 2, a step in the wrong direction or a model that ignores the code fails.
 
 The reset testbench (`benches/logic/gain_code_reset_tb.sv`) powers up with the clock stopped and every input unknown, asserts `rst_n` and checks every bit of `code` for x or z with no clock edge, after three clock edges under reset with `load` and `code_in` still unknown, and three edges after release with `load` low. `unknown_outputs` counts the bits that were unknown at any of the three checks, so a synchronous reset gives 6.
 

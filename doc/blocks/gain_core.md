@@ -2,9 +2,7 @@
 
 The gain core is the translinear part of the channel and the block that gets drawn. The input devices are pfet_01v8 diodes from the regulated node S_A (`sa`) into the input nodes G1 (`in_p`) and G2 (`in_n`), where the DAC sinks I_A/2 per side and the receiver its signal. The output pair shares the source S_B (`sb`), which the S_A regulator leaf feeds with I_B = 1 uA, and sends I_B/2 (1 +- x_o) into the OTA. Between each input node G and output gate H (`h_p`, `h_n`) sits one pair of the correction quad. The gain is the ratio of the input side's dV_SG/d ln I to the output pair's, and the kit's pfet_01v8 has no single slope, so we keep the input side and the output side at the same current per square wherever we can.
 
-Every loop device is built from one unit, W/L = 17.69/2.83 um (50 um2, W/L 6.25), except the quad's devices, which have their own shapes. Each PMOS group sits in an n-well tied to its common source: the input units and replicas on `sa`, the output units on `sb`, each quad pair on its own `p_p` or `p_n`, and the tails on vdd.
-
-This note describes revision 4 as a schematic. The drawn layout (`layout/gain_core.tcl`) is still revision 3, so the channel configuration simulates the core's schematic for now, and the figures further down that name the extracted layout or the 1/8 and 7/8 segments belong to revision 3.
+Every loop device has the W/L of one unit, 17.69/2.83 um (50 um2, W/L 6.25), except the quad's large devices, which have their own shape. Below code 48 the units are that size. The loop that runs at code 63 (group Q, the quad, O1 and the quad mirrors) is drawn at four times the area at the same W/L, for offset. Each PMOS group sits in an n-well tied to its common source: the input units, Q and the replicas on `sa`, both output sets on `sb`, each quad pair on its own `p_p` or `p_n`, and the tails on vdd. The drawn layout is `layout/gain_core.tcl` (`doc/blocks/gain_core_layout.md`).
 
 ## Ports
 
@@ -16,56 +14,78 @@ This note describes revision 4 as a schematic. The drawn layout (`layout/gain_co
 | sa | in | S_A, about vdd - 0.28 V, sources and well of the input units |
 | sb | in | S_B, sources and well of the output units, fed with I_B |
 | en0 to en5 | in | bit k and not qen, joins input group Bk |
-| qen | in | d5 and d4 (codes 48 to 63), joins group Q and enables the quad |
-| qen_b | in | complement of qen |
+| qen | in | d5 and d4 (codes 48 to 63), joins group Q, O1 and the quad |
+| qen_b | in | complement of qen, joins O0 and holds the quad off |
 
 ## Code ranges
 
-| Codes | Input units per side | Input density at x_i = 0 (nA per square) | Quad | Output units per side | Output density (nA per square) |
+| Codes | Input devices per side | Input density at x_i = 0 (nA per square) | Quad | Output set per side | Output density (nA per square) |
 |---|---|---|---|---|---|
-| 1 to 47 | N, from groups B0 to B5 | 12.8 | bypassed | 6.25 (O0) | 12.8 |
-| 48 to 63 | 8 (group Q) | 77 to 101 | active | 5 (O1) | 16 |
+| 1 to 47 | N units from groups B0 to B5 | 12.8 | off, held at vss | O0, 5 x 22.11/2.83 (6.25 unit widths) | 12.8 |
+| 48 to 63 | group Q, 8 x 35.38/5.66 | 77 to 101 | active | O1, 5 x 44.22/5.66 | 12.8 |
 
-Input group Bk holds 2^k units (`Minput0_p` to `Minput5_p[31:0]`), so the units that run at code N are exactly the ones of its set bits, and each carries 80 nA at x_i = 0. For example, code 21 runs B4, B2 and B0, which is 21 units for 21 x 80 nA. Code 47 runs B5 and B0 to B3, and code 48 runs group Q alone (`Minputq_p[7:0]`), because the DAC turns every Bk off while qen is high. Since both sides of the loop sit at 12.8 nA per square at every code below 48, they read the same point of the slope at every corner.
+Input group Bk holds 2^k units (`Minput0_p` to `Minput5_p[31:0]`), so the units that run at code N are exactly the ones of its set bits, and each carries 80 nA at x_i = 0. For example, code 21 runs B4, B2 and B0, which is 21 units for 21 x 80 nA. Code 47 runs B5 and B0 to B3, and code 48 runs group Q alone (`Minputq_p[7:0]`), because the DAC turns every Bk off while qen is high. Both sides of the loop sit at 12.8 nA per square at every code below 48, so they read the same point of the slope at every corner.
 
 Each group is switched at its gate. Its drains stay on G, and its gate joins G through the NMOS `Mjoin_p[k]` while enk is high, or is parked at S_A by the PMOS `Mpark_p[k]`, which turns the units off. Group Q has its own pair (`Mqjoin_p`, `Mqpark_p`) on qen. A gate carries no current, so the switches are outside the loop and cost nothing at DC, and a parked group adds only its drain junctions to G. The switches are all 1/0.15, even for B5, because its gate (up to about 13 pF) through a few kOhm still puts the pole in the MHz.
 
-With the quad bypassed, H is tied to G by Mbypass and the quad's well by Mwell, so the quad's gates see no voltage and add nothing to G. The tails are held off by Mtailoff, and the replica's gate is parked at S_A by Mrpark.
+The output sets are switched the same way, with their drains on the OTA inputs. O0's gates join G directly (`Mzjoin_p`, on qen_b) and O1's join H (`Moutjoin_p`, on qen). The set that is off is parked at S_B (`Mzpark_p`, `Moutpark_p`). So the large O1 adds nothing to G at code 1.
 
-The output set follows qen. O1 is the five units `Moutput_p[4:0]`, on at every code. Below code 48 `Moutseg_p`, one device of W/L 22.11/2.83 (1.25 units, the unit's L and a wider W in the same model bin), joins the output through `Moutswitch_p`, which makes O0 6.25 units at 12.8 nA per square. We scaled W rather than add a fractional count of units, because a quarter-width unit would land in another W bin of the model.
-
+Below code 48 the quad is held off as one island at vss: `Mwell_p` pulls its source and well P to vss, `Mbypass_p` pulls H to vss, and the small devices' gates (`sgate_p`) are pulled to vss by `Mspark_p` instead of joining G through `Msjoin_p`. The tails are held off by Mtailoff and the replica's gate is parked at S_A by Mrpark. We first tied H and the quad's well to G, as revision 3 did, but the four-times quad well then put about 0.59 pF of junction on each input node of the extracted core and broke the code-1 node-capacitance row (see `doc/failures.md`). An island at vss costs G only the drains of two switches.
 
 ## Correction quad
 
-For branch 1 the replica unit Mreplica (gate on G1 through Mrgate) carries I1/8 at codes 48 and up, one unit beside the eight of group Q. The NMOS mirror Mrmirror/Mrcopy turns it into the PMOS diode Mtaildiode, and the tail Mtail (16 units of that diode) feeds 2 I1 into P1 (`p_p`). The small device Msmall (gate G1) and the large device Mlarge (gate and drain H1) share that tail, and the NMOS mirror Mqmirror/Mqcopy makes Mlarge carry the current of Msmall. The input side then reads V_SG(input) - V_SG(small) + V_SG(large), all at I1.
+For branch 1 the replica Mreplica (one Q device, gate on G1 through Mrgate) carries I1/8 at codes 48 and up. The NMOS mirror Mrmirror/Mrcopy turns it into the PMOS diode Mtaildiode, and the tail Mtail (16 times that diode) feeds 2 I1 into P1 (`p_p`). The small devices Msmall (gates on G1 through Msjoin) and the large devices Mlarge (gate and drain H1) share that tail, and the NMOS mirror Mqmirror/Mqcopy makes Mlarge carry the current of Msmall. The input side then reads V_SG(Q) - V_SG(small) + V_SG(large), all at I1.
 
-Mlarge was fixed first at W/L 200, a quarter of the input pair's density (c k = 1/4), and k, the density of Msmall over the input pair, was swept at code 63 with Msmall's width changed in the netlist (schematic, ideal neighbours, the DC sweep of `benches/core.sp` run as a plain block deck at ngspice's default tolerances):
+Mlarge is at W/L 200 in all, a quarter of Q's density (c k = 1/4). k (the density of Msmall over Q) and the O1 density were set together at code 63, for the largest worst-corner improvement over the cell with the quad shorted. The quad bench's netlists were run at each corner with the widths of Msmall and Moutput changed (schematic core, `measure/post.tcl improvement` on each pair of raw files):
 
-| k | Msmall unit W (um) | Peak error tt (% FS) | ss_cold | ff_hot | Gain code 63 tt / ss_cold / ff_hot |
-|---|---|---|---|---|---|
-| 0.8 | 22.11 | 0.10 | 0.26 | 0.47 | 1.004 / 1.009 / 1.008 |
-| 0.9 | 19.66 | 0.10 | 0.07 | 0.23 | 0.998 / 1.003 / 1.002 |
-| 0.95 | 18.62 | 0.20 | 0.10 | 0.12 | 0.995 / 1.000 / 0.999 |
-| 1.0 | 17.69 | 0.31 | 0.19 | 0.14 | 0.992 / 0.997 / 0.995 |
-| 1.1 | 16.08 | 0.54 | 0.41 | 0.40 | 0.986 / 0.990 / 0.989 |
+| k | Msmall W (um) | O1 W (um) | Peak error tt / ss_cold / ff_hot (% FS) | Improvement tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| 0.85 | 41.62 | 39.3 | 0.40 / 0.13 / 0.22 | 2.96 / 3.42 / 15.0 |
+| 0.85 | 41.62 | 44.2 | 0.31 / 0.15 / 0.39 | 4.29 / 2.53 / 9.24 |
+| 0.8 | 44.22 | 39.3 | 0.31 / 0.18 / 0.14 | 3.77 / 2.52 / 22.7 |
+| 0.8 | 44.22 | 42.5 | 0.25 / 0.13 / 0.38 | 5.11 / 3.07 / 9.20 |
+| 0.8 | 44.22 | 44.2 | 0.22 / 0.11 / 0.50 | 6.06 / 3.48 / 7.20 |
+| 0.75 | 47.2 | 44.2 | 0.13 / 0.18 / 0.61 | 9.88 / 1.99 / 5.87 |
+| 0.7 | 50.5 | 50.5 | 0.27 / 0.11 / 1.05 | 5.57 / 2.59 / 3.85 |
 
-We took k = 0.95 (Msmall at W/L 52.6, so c = 0.26), which has the lowest worst corner. With the quad shorted (H tied to G, quad removed, the netlist of the quad bench) the same deck gives 1.37, 0.30 and 3.63 %, so the quad improves the peak error 6.8, 3.1 and 31 times.
+We took k = 0.8 with O1 at 44.22/5.66, which puts O1 at the same 12.8 nA per square as O0 and every input unit. It has the best worst corner of the whole sweep. ss_cold stays below the stretch row's factor of 5, because the shorted cell's own error is only 0.3 to 0.4 % there and the corrected curve keeps a fifth-order residual near 0.1 %. The fits over |x_i| <= 0.8 (e = a1 x + a3 x^3, % FS) at that point are a1 = -0.47, a3 = +0.56 at tt, +0.20 and -0.42 at ss_cold, +0.32 and +0.37 at ff_hot. c k = 1/3, 2/7 and 1/6 were tried as well, and none of them did better (`doc/failures.md`, quad improvement at ss_cold).
 
-The two ways of following the output density (R16) were compared on the same deck. The second, Mlarge at W/L 400 (c k = 1/8) with all eight output units on at every code, gave at best 0.23, 0.30 and 0.09 % (k = 0.8) and 0.47, 0.17 and 0.50 % at k = 0.95, and its gain at code 32 fell to 0.93 at ff_hot. The switched output segment is kept.
+Over codes 48 to 63 the gain drifts by 0.7 % at tt, 0.2 % at ss_cold and 1.5 % at ff_hot, inside the plan's 2 % (gain_sweep, schematic core).
+
+## Offset at code 63
+
+The offset at code 63 is the loop's voltage error between the sides over about 2 x 57 mV, plus the current errors of the quad mirrors, the OTA's input sinks and the DAC halves. The kit models mismatch as a threshold shift of 5.856 mV um / sqrt(WL) for pfet_01v8 and 3.356 mV um / sqrt(WL) for nfet_01v8. We found each contributor's share with the offset bench's own 30 seeds at tt, with every device's mismatch switched off except those of one group (the kit scales the shift by 1/sqrt(mult), and mult does nothing else in its subcircuits, so the others were given mult = 1e12 in a copy of the run's netlist):
+
+| Contributor | Devices per side | Area per side (um2) | Sigma (% FS) | Plan |
+|---|---|---|---|---|
+| Group Q | 8 x 35.38/5.66 | 1602 | 0.16 | 0.2 |
+| Quad small | 8 x 44.22/5.66 | 2002 | 0.11 | 0.15 |
+| Quad large | 8 x 71/2.84 | 1613 | 0.21 | 0.15 |
+| O1 | 5 x 44.22/5.66 | 1251 | 0.23 | 0.2 |
+| Quad mirrors | 48/16 NMOS, 2 devices | 1536 | 0.17 | 0.15 |
+| Replica and tail | | | 0.04 | |
+| OTA input sinks | 3 x 6/20 NMOS under a 4/1 cascode | 360 | 0.10 | 0.15 |
+| Rest of the OTA | | | 0.10 | 0.1 |
+| DAC | | | 0.08 | 0.05 |
+| Bias and S_A regulator | | | 0.01 | |
+| Sum of squares | | | 0.44 | 0.43 |
+
+The whole offset bench with every device mismatched gives 0.40 % on the same seeds (schematic core), so the groups add up as independent terms within the scatter of 30 samples. Quad large and O1 carry the most, because the large devices are short and O1 runs at the lowest gm/I of the loop.
 
 ## Sizes
 
 | Devices | W/L (um) | Why |
 |---|---|---|
-| Minput0 to Minput5 (1 to 32 units), Minputq[7:0], Mreplica, Moutput[4:0] | 17.69/2.83 | one unit everywhere in the flat band, 50 um2 for offset |
-| Moutseg | 22.11/2.83 | 1.25 units, so O0 runs at the input units' density |
-| Msmall[7:0] | 18.62/2.83 | k = 0.95 |
-| Mlarge[7:0] | 35.5/1.42 | W/L 200 in all (c k = 1/4), 400 um2 like Msmall |
-| Mqmirror, Mqcopy | 24/8 NMOS | 1:1. Its error moves the offset, and 0.15 V of overdrive at 9 uA leaves room at H = 0.28 V (ss_cold) |
+| Minput0 to Minput5 (1 to 32 units) | 17.69/2.83 | one unit everywhere in the flat band |
+| Minputq[7:0], Mreplica | 35.38/5.66 | the unit's W/L at four times its area, for offset |
+| Mzero[4:0] (O0) | 22.11/2.83 | 1.25 unit widths each, so O0 runs at the input units' density |
+| Moutput[4:0] (O1) | 44.22/5.66 | 12.8 nA per square at I_B/2, set with k by the quad sweep |
+| Msmall[7:0] | 44.22/5.66 | k = 0.8 |
+| Mlarge[7:0] | 71/2.84 | W/L 200 in all (c k = 1/4), 1613 um2 for offset |
+| Mqmirror, Mqcopy | 48/16 NMOS | 1:1, 768 um2 for offset, and 0.15 V of overdrive at 9 uA leaves room at H = 0.28 V (ss_cold) |
 | Mrmirror, Mrcopy | 4/4 NMOS | 1:1 replica turn-around |
 | Mtaildiode, Mtail[15:0] | 25/1 | 1:16, tail 2 I1, saturated at 0.28 V of V_SD |
-| Moutswitch | 8/0.15 NMOS | at W = 2 its drop at ss_cold left the segment's V_SD 0.4 % short of the pair's |
-| Mjoin[5:0], Mpark[5:0], Mqjoin, Mqpark, Mrgate, Mrpark, Mbypass, Mwell, Mtailoff | 1/0.15 | switches that carry no DC current |
+| Mjoin[5:0], Mpark[5:0], Mqjoin, Mqpark, Mrgate, Mrpark, Msjoin, Mspark, Mbypass, Mwell, Mtailoff, Mzjoin, Mzpark, Moutjoin, Moutpark | 1/0.15 | switches that carry no DC current |
 
 ## Revision 4 figures
 
