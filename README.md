@@ -2,7 +2,7 @@
 
 torus-vga is a current-mode variable-gain channel on SKY130 for the optical heart-rate receiver of a wrist-worn chip. A differential photocurrent enters a translinear gain core whose input current I_A is set by a 6-bit code in steps of 160 nA. The core copies the input's normalized signal x_i onto an output pair running at I_B = 1 uA, and an OTA with 800 kOhm of feedback per side turns that current into a differential voltage for the ADC. The current gain is I_B/I_A, from 6.25 at code 1 to 0.099 at code 63, and full scale (x = 1) is 0.8 V differential at tt.
 
-At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square. Below code 48 the core runs one 80 nA input unit per code step, from binary groups of 1 to 32 units, against an output set at the same current per square, so the gain holds at every code and corner. From code 48 an 8-unit group runs with the quad and a smaller output set. This is revision 4 of the core. Its schematic is built and runs in the channel's sign-off, and the drawn layout is still revision 3.
+At code 63 the input devices reach moderate inversion, where their gate voltage is no longer a clean logarithm of their current. An area-ratioed correction quad (Hauser, *Large-Signal Electronically Variable Gain Techniques*, sections 8.3 to 8.5) sits between the input gates and the output gates and subtracts that error, so the channel's main figure is its linearity at code 63. The kit's pfet_01v8 has a nearly constant slope only from 10 to 100 nA per square. Below code 48 the core runs one 80 nA input unit per code step, from binary groups of 1 to 32 units, against an output set at the same current per square, so the gain holds at every code and corner. From code 48 an 8-device group runs with the quad and its own output set, both at four times the unit's area for offset. This is revision 4 of the core, drawn and signed off.
 
 ```
  iref 1 uA --> bias --+-- sa_ref, start --> sa_regulator --> S_A (VDD - 0.28 V), I_B 1 uA into S_B
@@ -24,21 +24,21 @@ At code 63 the input devices reach moderate inversion, where their gate voltage 
 | d0..d5 | in | gain code N = 1 to 63 (d0 is the LSB), CMOS levels, I_A = N x 160 nA |
 | out_p, out_n | out | V(out_p) - V(out_n) = 0.8 V x_o around vocm = 0.85 V, for a 2 pF load per side |
 
-The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulator, ota, rfb), each the source of its block, wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads of the routes between the leaves. The gain core is drawn by the Magic script `layout/gain_core.tcl`, which still draws revision 3, so the channel simulates the core's revision-4 schematic until it is redrawn. The gain-code register `rtl/gain_code.sv` drives d0..d5 and goes through the OpenROAD flow by `flow/gain_code.tcl`. The real-number model `model/torus_vga_model.sv`, with its tt parameters in `model/tt/`, serves the chip's simulations. Each block's design note is in `doc/blocks/`.
+The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulator, ota, rfb), each the source of its block, wired by the hand-written top level `spice/torus_vga.spice`, which also holds the estimated wire loads of the routes between the leaves. The gain core is drawn by the Magic script `layout/gain_core.tcl`, and the channel simulates its extracted layout. The gain-code register `rtl/gain_code.sv` drives d0..d5 and goes through the OpenROAD flow by `flow/gain_code.tcl`. The real-number model `model/torus_vga_model.sv`, with its tt parameters in `model/tt/`, serves the chip's simulations. Each block's design note is in `doc/blocks/`.
 
 ## Results
 
-`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with every leaf, the revision-4 gain core included, as its schematic with junction areas and estimated wire loads. It ends in SIGNOFF PASS: every binding row and every own row is met, the gain over I_B/I_A stays within 0.982 to 1.001 at every code and corner, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. The drawn core is still revision 3, so `signoff run signoff/gain_core.toml` ends in SIGNOFF OPEN with its LVS, extraction, peak error and layout fault in `signoff/pending`, and the rows that the specification sets on the extracted core are met on the schematic only.
+`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout and every other leaf as its schematic with junction areas and estimated wire loads. It ends in SIGNOFF PASS: every binding row and every own row is met, the gain over I_B/I_A stays within 0.986 to 1.005 at every code and corner, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` checks the drawn core alone (DRC, LVS, extraction, its peak error and a planted layout fault) and ends in SIGNOFF PASS.
 
-| Main figure (schematic core, `.ci/run`) | Limit | tt | ss_cold | ff_hot |
+| Main figure (extracted core, `signoff run signoff/torus_vga.toml`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.30 | 0.11 | 0.15 |
-| Gain over I_B/I_A, worst of codes 1 to 63 | 0.96 to 1.04 | 0.989 | 0.995 | 0.982 |
-| -3 dB bandwidth, code 1 (kHz) | >= 50 | 74.6 | 77.9 | 73.2 |
-| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.93 | | |
-| Model against transistors, code 63 (pp) | <= 0.3 | 0.059 | | |
+| Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.22 | 0.11 | 0.50 |
+| Gain over I_B/I_A, worst of codes 1 to 63 | 0.96 to 1.04 | 0.989 | 1.005 | 0.986 |
+| -3 dB bandwidth, code 1 (kHz) | >= 50 | 67.1 | 71.0 | 65.2 |
+| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.36 | | |
+| Model against transistors, code 63 (pp) | <= 0.3 | 0.026 | | |
 
-The datasheet, `doc/datasheet.md`, lists every row with its value at each corner and its run, with the curves. Two stretch rows are unmet: the quad improvement (4.91 at tt and 3.68 at ss_cold, against 5) and the offset sigma (0.93 %, against 0.5 %).
+The datasheet, `doc/datasheet.md`, lists every row with its value at each corner and its run, with the curves. The offset stretch row is met (0.36 % against 0.5 %) and held by an own row. The quad improvement stretch row is met at tt (5.91) and ff_hot (7.17) but not at ss_cold, where its best figure after three recorded attempts is 3.44 against 5 (`doc/failures.md`), and it stands in `signoff/pending`.
 
 ## Use
 
@@ -60,7 +60,7 @@ The project needs the machine's chip tools: ngspice, xschem, Magic, netgen, KLay
 | File | Contents |
 |---|---|
 | `doc/datasheet.md` | the datasheet: pins, operating conditions, every row at every corner with its source and run, the curves, and how to include the model |
-| `doc/design.md` | design notes: the revision-3 gain core, headroom at the corners, the crossings, simulation facts |
+| `doc/design.md` | design notes: the gain core's revisions, headroom at the corners, the crossings, simulation facts |
 | `doc/blocks/*.md` | each block's circuit, sizes and block-bench figures, the drawn core's floorplan, the model's fit and the gain-code register |
 | `doc/design_review.rst` | the review table of the plan, with the test or run for each finding |
 | `doc/failures.md` | design failures with cause and fix |

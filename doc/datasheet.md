@@ -30,98 +30,97 @@ The three corners of sign-off are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -10
 
 ## Results
 
-Every figure below is from `signoff run signoff/torus_vga.toml` on revision 4 of the gain core, as run by `.ci/run` on a clean clone, which ends in SIGNOFF PASS. In that run every block, the gain core included, is its schematic with junction areas and estimated wire loads, because the drawn core is still revision 3 (see Drawn core). The rows that the specification sets on the extracted core (peak error, offset and bandwidth) are therefore met on the schematic only, and the drawn core stands in `signoff/pending` until it is redrawn. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model rows compare the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register. Offset rows are the sigma of 30 fixed-seed samples at tt.
+Every figure below is from `signoff run signoff/torus_vga.toml` on the drawn revision-4 gain core, which ends in SIGNOFF PASS. In that run the gain core is its extracted layout (capacitance only) and every other block is its schematic with junction areas and estimated wire loads. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model rows compare the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register. Offset rows are the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| peak_error_code63 | <= 1.5 | 0.296 | 0.106 | 0.146 |
-| gain_code1 | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.986 |
+| peak_error_code63 | <= 1.5 | 0.225 | 0.108 | 0.501 |
+| gain_code1 | >= 0.96 and <= 1.04 | 0.990 | 0.995 | 0.986 |
 | gain_code8 | >= 0.96 and <= 1.04 | 0.996 | 0.999 | 0.995 |
-| gain_code63 | >= 0.96 and <= 1.04 | 0.995 | 1 | 0.997 |
-| offset_sigma | <= 1 | 0.93 |  |  |
-| bandwidth_code1 | >= 50 | 74.6 | 77.9 | 73.2 |
-| phase_margin | >= 55 | 86.2 | 91.7 | 72.7 |
-| supply_current_code63 | <= 110 | 56.5 |  |  |
-| model_agreement | <= 0.3 | 0.0592 |  |  |
-| quad_improvement (stretch) | >= 5 | 4.91 | 3.68 | 24.6 |
-| offset_sigma_stretch (stretch) | <= 0.5 | 0.93 |  |  |
-| function_tt | <= 2 | 0.312 | 0.106 | 0.167 |
-| function | <= 2 | 0.312 | 0.106 | 0.167 |
-| cm_phase_margin | >= 55 | 81.9 | 81.7 | 81.5 |
-| startup | <= 100 | 24.7 | 27.1 | 23.4 |
+| gain_code63 | >= 0.96 and <= 1.04 | 0.996 | 1.005 | 1.003 |
+| offset_sigma | <= 1 | 0.36 |  |  |
+| bandwidth_code1 | >= 50 | 67.1 | 71.0 | 65.2 |
+| phase_margin | >= 55 | 83.4 | 96.1 | 69.6 |
+| supply_current_code63 | <= 110 | 56.4 |  |  |
+| model_agreement | <= 0.3 | 0.0264 |  |  |
+| quad_improvement (stretch) | >= 5 | 5.91 | 3.44 | 7.17 |
+| offset_sigma_stretch (stretch) | <= 0.5 | 0.36 |  |  |
+| function_tt | <= 2 | 0.261 |  |  |
+| function | <= 2 | 0.261 | 0.165 | 0.456 |
+| cm_phase_margin | >= 55 | 81.6 | 81.4 | 81.2 |
+| startup | <= 100 | 26.0 | 28.2 | 24.8 |
 | logic_bench | <= 0 | 0 |  |  |
 | logic_reset | <= 0 | 0 |  |  |
 | flow_setup_slack | >= 0 | 75.5 |  |  |
 | flow_hold_slack | >= 0 | 0.223 |  |  |
 | flow_violations | <= 0 | 0 |  |  |
-| headroom | >= 0 | 80.2 | 16.4 | 86.6 |
-| current_ratio | <= 0.5 | 0.103 | 0.159 | 0.194 |
-| swing_margin | >= 0 | 361.7 | 225.0 | 407.3 |
-| gain_every_code | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.982 |
-| gain_step_min | >= 0 | 0.951 | 0.916 | 0.935 |
-| gain_step_max | <= 2 | 1.42 | 1.01 | 1.68 |
-| node_capacitance | <= 4 | 2.97 | 3.06 | 2.89 |
-| offset_sigma_code1 | <= 3 | 1.48 |  |  |
-| startup_level | <= 50 | 5.79 | 4.21 | 7.03 |
-| sa_phase_margin_code1 | >= 55 | 77.5 | 77.4 | 77.8 |
-| sa_phase_margin_code8 | >= 55 | 80.0 | 80.4 | 79.8 |
-| sa_phase_margin_code63 | >= 55 | 85.3 | 85.5 | 85.1 |
-| code_step_up | <= 100 | 4.63 | 6.17 | 3.83 |
-| code_step_down | <= 100 | 18.8 | 19.4 | 17.7 |
-| code_step_level | <= 50 | 3.99 | 3.36 | 4.81 |
-| model_committed | <= 0.3 | 0.0641 |  |  |
-| overload_recovery | <= 100 | 48.2 | 55.7 | 39.8 |
+| headroom | >= 0 | 80.1 | 16.4 | 86.6 |
+| current_ratio | <= 0.5 | 0.097 | 0.237 | 0.187 |
+| swing_margin | >= 0 | 359.6 | 223.2 | 406.6 |
+| gain_every_code | >= 0.96 and <= 1.04 | 0.989 | 1.005 | 0.986 |
+| gain_step_min | >= 0 | 0.974 | 0.833 | 0.943 |
+| gain_step_max | <= 2 | 1.390 | 1.000 | 1.360 |
+| node_capacitance | <= 4 | 3.32 | 3.39 | 3.26 |
+| offset_sigma_held | <= 0.5 | 0.36 |  |  |
+| offset_sigma_code1 | <= 3 | 1.22 |  |  |
+| startup_level | <= 50 | 5.78 | 4.22 | 6.88 |
+| sa_phase_margin_code1 | >= 55 | 72.4 | 72.7 | 72.6 |
+| sa_phase_margin_code8 | >= 55 | 77.8 | 78.5 | 77.4 |
+| sa_phase_margin_code63 | >= 55 | 84.7 | 85.0 | 84.4 |
+| code_step_up | <= 100 | 34.5 | 39.5 | 30.5 |
+| code_step_down | <= 100 | 53.6 | 62.5 | 46.0 |
+| code_step_level | <= 50 | 3.09 | 2.50 | 3.86 |
+| model_committed | <= 0.3 | 0.0264 |  |  |
+| overload_recovery | <= 100 | 53.8 | 60.3 | 45.8 |
 
 The first eleven rows are the specification's, followed by its whole-channel, start-up and logic rows, and then the project's own rows. The units are those of `signoff/torus_vga.toml` (% FS, kHz, deg, uA, us, mV, pp, ns).
 
-Both stretch rows are unmet. The quad improves the peak error by 4.91 times at tt and 3.68 times at ss_cold, against the stretch goal of 5, and the offset sigma is 0.93 % against 0.5 %. Revision 4 has not yet placed the code-63 gain for linearity or enlarged the code-63 loop for offset.
+The offset stretch row is met (0.36 % against 0.5 %), and the own row offset_sigma_held now holds it. The quad improvement stretch row is met at tt (5.91) and ff_hot (7.17) but not at ss_cold (3.44 against 5). Three sweeps of the quad's and the output set's sizes were tried for it, and none reached 5 at ss_cold, where the cell without the quad is already within 0.37 % (`doc/failures.md`). The row stays in `signoff/pending` with its best figure.
 
-The gain over I_B/I_A stays within 0.982 to 1.001 at every code from 1 to 63 at every corner (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.68 times its nominal, from code 47 to 48 at ff_hot, where the quad range starts.
+The gain over I_B/I_A stays within 0.986 to 1.005 at every code from 1 to 63 at every corner (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.39 times its nominal, from code 47 to 48 at tt, where the quad range starts.
 
-The curves below are revision 3's, from the run datasheet (`benches/datasheet.toml`) on the extracted revision-3 core, and are not yet redrawn for revision 4.
+The curves below are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`), on the same netlists as sign-off, with the extracted revision-4 core.
 
 ## Linearity
 
 ![x_o - x_i against x_i at code 63](plots/linearity_code63.png)
 
-The error at code 63 with the quad stays within 0.30 % of full scale at every corner. With the quad shorted, the same extracted core reaches 1.45 % at tt and 3.59 % at ff_hot. These curves are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`), on the same netlists as sign-off, and its peak errors equal the sign-off run's.
+The error at code 63 with the quad stays within 0.50 % of full scale at every corner (0.22, 0.11 and 0.50 % at tt, ss_cold and ff_hot). With the quad shorted, the same channel reaches 1.33 % at tt, 0.37 % at ss_cold and 3.60 % at ff_hot. The run datasheet's peak errors equal the sign-off run's.
 
 ## Gain against the code
 
 ![gain over I_B/I_A against the code](plots/gain_codes.png)
 
-The specification's gain rows are set at codes 1, 8 and 63, and they are met at every corner. The own rows gain_every_code and gain_step_max hold every code and are missed at ff_hot. Between those codes the gain drifts within each code range and steps back where the 7/8 input segment or the quad switches in. At tt it stays between 0.978 and 1.025, and at ss_cold between 0.978 and 1.003. At ff_hot it reaches 1.087 at code 7 and 1.063 at code 31, and 0.956 at code 32. A system that needs the gain within 4 % at every code must take this into account, for example with the model, whose gain law follows these steps (`doc/blocks/model.md`). The cause is described in `doc/failures.md` and is not mended. The curve is from the run datasheet (extracted core).
+Below code 48 every active input unit and the output set O0 run at the same current per square, so the gain is flat from code 2 to 47 within 0.5 % at every corner and only code 1 sits lower (0.990, 0.995 and 0.986 at tt, ss_cold and ff_hot), where the receiver's 1 GOhm takes its share of 160 nA. At code 48 group Q and the quad take over, and the gain then rises by 0.7 % (tt), 0.2 % (ss_cold) and 1.5 % (ff_hot) up to code 63, with the slope of the kit's devices at the quad's densities. The model's gain law follows the two ranges (`doc/blocks/model.md`).
 
 ## Bandwidth
 
 ![Bode plot at code 1](plots/bode_code1.png)
 
-Code 1 is the slowest code, because the input nodes carry the receiver's 1 pF and the core's own capacitance (about 3.1 pF in all) at only 80 nA a side. The -3 dB frequency is 73.1, 76.6 and 71.4 kHz at tt, ss_cold and ff_hot. The Bode plot is from the run datasheet (extracted core).
+Code 1 is the slowest code, because the input nodes carry the receiver's 1 pF and the core's own capacitance (3.26 to 3.39 pF in all) at only 80 nA a side. The -3 dB frequency is 67.1, 71.0 and 65.2 kHz at tt, ss_cold and ff_hot.
 
 ## Offset
 
 ![offset histogram at code 63](plots/offset_code63.png)
 
-Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a mean of 0.02 % and a sigma of 0.82 % of full scale, with samples from -1.10 % to 2.18 % (run datasheet, extracted core, the same seeds as sign-off). At code 1, where only the 1/8 input segment runs, the sigma is 1.04 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC.
+Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a mean of 0.003 % and a sigma of 0.36 % of full scale, with samples from -0.69 % to 0.82 % (run datasheet, the same seeds as sign-off). At code 1, where only input group B0 runs, the sigma is 1.22 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC. The budget by contributor is in `doc/blocks/gain_core.md`.
 
 ## Overload
 
-When x_i goes beyond +-1, the input node on the side whose current would reverse rises until the input devices' drain junctions to the S_A well hold it, near 1.97 V at tt, and the outputs clip. After the overload, the DAC's current of I_A/2 pulls that node back, so code 1 is the slowest case. After 1 ms at x_i = +-1.5, both outputs are back within 10 mV of their level within these times (sign-off run, extracted core):
+When x_i goes beyond +-1, the input node on the side whose current would reverse rises until the input devices' drain junctions to the S_A well hold it, and the outputs clip. After the overload, the DAC's current of I_A/2 pulls that node back, so code 1 is the slowest case. After 1 ms at x_i = +-1.5, both outputs are back within 10 mV of their level within these times (sign-off run):
 
 | Recovery (us) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code 1, from +1.5 | 46.8 | 53.8 | 39.8 |
-| Code 1, from -1.5 | 46.8 | 53.8 | 39.8 |
-| Code 63, from +1.5 | 5.8 | 6.0 | 5.9 |
-| Code 63, from -1.5 | 5.8 | 6.0 | 6.0 |
+| Code 1, from +1.5 | 53.8 | 60.3 | 45.8 |
+| Code 1, from -1.5 | 53.8 | 60.3 | 45.8 |
+| Code 63, from +1.5 | 7.5 | 7.9 | 7.7 |
+| Code 63, from -1.5 | 7.5 | 7.9 | 7.7 |
 
 ## Drawn core
 
 ![drawn gain core](plots/gain_core_layout.png)
 
-The drawing is still revision 3 of the core (a 1/8 and a 7/8 input segment, the quad from code 32), so it no longer matches the revision-4 schematic, and `signoff run signoff/gain_core.toml` ends in SIGNOFF OPEN with its LVS, extraction, peak error and layout fault in `signoff/pending`. The figures in this section are revision 3's.
-
-The gain core is drawn by `layout/gain_core.tcl` (`make layout`, rendered by `make layout-plot`). Its matched rows hold the input segments, the quad and the output pair as common-centroid units with dummies, each PMOS pair in its own n-well tied to the pair's common source. It covers 15,615 um2 and passes DRC and LVS in `signoff run signoff/gain_core.toml`. Its floorplan is described in `doc/blocks/gain_core_layout.md`.
+The gain core is drawn by `layout/gain_core.tcl` (`make layout`, rendered by `make layout-plot`). Its matched rows hold the input groups, group Q, the quad pairs and both output sets as common-centroid units with dummies, each PMOS group in its own n-well tied to its common source. It covers 48,906 um2 (plan budget 50,000 um2) and passes DRC and LVS (288 devices) in `signoff run signoff/gain_core.toml`, which ends in SIGNOFF PASS with its planted layout fault caught. Its floorplan is described in `doc/blocks/gain_core_layout.md`.
 
 ## Full scale and R_f
 
@@ -133,7 +132,7 @@ The channel works in current, and every row above is about x_o, the output curre
 | ss_cold | 919.5 | 0.920 | 0.850 |
 | ff_hot | 679.7 | 0.680 | 0.848 |
 
-These are from `signoff sim signoff/torus_vga.toml model --corner C` (extracted core). R_f moves by +15 % and -15 % over the corners, so an ADC whose reference is not derived from the same resistor must allow for that range. A full scale of 0.92 V at ss_cold still keeps the OTA's second stage in saturation (own row swing_margin, 225 mV at x_i = +-1).
+These are from `signoff sim signoff/torus_vga.toml model --corner C` (extracted revision-4 core). R_f moves by +15 % and -15 % over the corners, so an ADC whose reference is not derived from the same resistor must allow for that range. A full scale of 0.92 V at ss_cold still keeps the OTA's second stage in saturation (own row swing_margin, 223 mV at x_i = +-1).
 
 ## Using the model
 
@@ -145,4 +144,4 @@ These are from `signoff sim signoff/torus_vga.toml model --corner C` (extracted 
     verilator --binary --timing -Imodel/tt --top-module my_testbench \
         model/torus_vga_model.sv rtl/gain_code.sv my_testbench.sv
 
-The model keeps the gain law I_B/I_A with the measured gain at both ends of each code range, a two-term error series fitted at code 63, the nominal offset and the pole at code 1. It has no mismatch, noise, supply dependence, start-up or overload recovery, and it limits x_o at +-1. At tt its peak error at code 63 is 0.36 % against the transistors' 0.30 % (0.061 pp apart, row model_agreement). The fit and its limits are in `doc/blocks/model.md`. `make model-parameters` writes the tt file again from the circuit.
+The model keeps the gain law I_B/I_A with the measured gain at both ends of each code range, a two-term error series fitted at code 63, the nominal offset and the pole at code 1. It has no mismatch, noise, supply dependence, start-up or overload recovery, and it limits x_o at +-1. At tt its peak error at code 63 is 0.25 % against the transistors' 0.22 % (0.026 pp apart, row model_agreement), and a fit at ss_cold or ff_hot agrees within 0.12 and 0.04 pp (`signoff sim signoff/torus_vga.toml model --corner C`, extracted core). The fit and its limits are in `doc/blocks/model.md`. `make model-parameters` writes the tt file again from the circuit.

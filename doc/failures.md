@@ -200,7 +200,7 @@ Fix: k and the O1 density were swept again (next entry). With k = 0.8 and O1 at 
 
 ## Quad improvement at ss_cold stays below 5
 
-The stretch row `quad_improvement` asks for at least 5 at every corner. The schematic core as built gives 6.05 at tt, 3.38 at ss_cold and 7.32 at ff_hot (`signoff sim signoff/torus_vga.toml quad --corner CORNER`). Three attempts are recorded. Each ran the quad bench's netlists at the corner with the widths of Msmall, Mlarge and Moutput changed, and took the peak errors with `measure/post.tcl improvement`.
+The stretch row `quad_improvement` asks for at least 5 at every corner. The drawn core gives 5.91 at tt, 3.44 at ss_cold and 7.17 at ff_hot (`signoff run signoff/torus_vga.toml`, extracted core), and its schematic 6.05, 3.38 and 7.32. Three attempts are recorded. Each ran the quad bench's netlists at the corner with the widths of Msmall, Mlarge and Moutput changed, and took the peak errors with `measure/post.tcl improvement`.
 
 | Attempt | What was varied | Runs | Best worst-corner improvement |
 |---|---|---|---|
@@ -210,7 +210,7 @@ The stretch row `quad_improvement` asks for at least 5 at every corner. The sche
 
 Cause: at ss_cold the shorted cell's own peak error is only 0.29 % to 0.41 %, so a factor of 5 needs a corrected error of 0.06 % to 0.08 %. With a1 and a3 placed against each other the corrected error still has a fifth-order residual of about 0.1 % at |x_i| = 0.7, and a stronger quad that would cut it at ss_cold over-corrects a3 at tt (a3 = +0.3 to +0.6 % FS with the quad against -0.6 to -0.8 without). Attempt 1's best point was kept (k = 0.8, Msmall 44.22/5.66, O1 44.22/5.66, c k = 1/4).
 
-Status: unmet, best figure 3.38 at ss_cold on the schematic core. The row is a stretch row and gates nothing.
+Status: unmet, best figure 3.44 at ss_cold on the extracted core. The row is a stretch row and gates nothing, and it stands in `signoff/pending`.
 
 ## Quad well on the input node broke the node-capacitance row
 

@@ -89,24 +89,28 @@ The whole offset bench with every device mismatched gives 0.40 % on the same see
 
 ## Revision 4 figures
 
-The schematic meets every row it was run against, at tt (1.8 V, 27 C) and, for the gain sweep and the linearity, at ss_cold and ff_hot. The channel rows are `signoff sim signoff/torus_vga.toml BENCH --corner CORNER`, with every leaf as its schematic, and core is the bench of the block alone with ideal neighbours (`signoff sim signoff/gain_core.toml core --corner tt --schematic`).
+The channel rows are from `signoff run signoff/torus_vga.toml`, with the gain core as its extracted layout and every other leaf as its schematic. The core rows are from `signoff run signoff/gain_core.toml`, the block alone on its extracted layout with ideal neighbours (`benches/core.sp`).
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Gain over I_B/I_A, codes 1 to 47 | 0.989 to 0.997 | 0.995 to 0.999 | 0.986 to 0.996 | gain_sweep |
-| codes 48 to 63 | 0.989 to 0.995 | 1.000 to 1.001 | 0.982 to 0.997 | gain_sweep |
-| Smallest and largest step over its nominal | 0.951, 1.415 (code 48) | 0.916 (code 48), 1.005 | 0.935, 1.678 (code 48) | gain_sweep |
-| Peak error, code 63 (% FS) | 0.30 | 0.11 | 0.15 | linearity |
-| -3 dB bandwidth, code 1 (kHz) | 74.6 | | | bandwidth |
-| Input-node capacitance, code 1 (pF) | 2.97 | | | bandwidth |
-| Smallest V_DS - V_dsat (mV) | 80.2 | | | headroom |
-| I_B over I_A error (%) | 0.10 | | | headroom |
-| Gain, codes 1, 47, 48, 63 | 0.992, 0.999, 0.991, 0.995 | | | core |
-| Peak error, code 63 (% FS) | 0.20 | | | core |
+| Gain over I_B/I_A, code 1 | 0.990 | 0.995 | 0.986 | gain_sweep |
+| codes 2 to 47 | 0.993 to 0.997 | 0.997 to 0.999 | 0.991 to 0.996 | gain_sweep |
+| codes 48 to 63 | 0.989 to 0.996 | 1.003 to 1.005 | 0.988 to 1.003 | gain_sweep |
+| Smallest and largest step over its nominal | 0.974, 1.390 (code 48) | 0.833 (code 48), 1.000 | 0.943, 1.360 (code 48) | gain_sweep |
+| Peak error, code 63 (% FS) | 0.22 | 0.11 | 0.50 | linearity |
+| Quad improvement | 5.91 | 3.44 | 7.17 | quad |
+| Offset sigma, code 63, 30 samples (% FS) | 0.36 | | | offset |
+| -3 dB bandwidth, code 1 (kHz) | 67.1 | 71.0 | 65.2 | bandwidth |
+| Input-node capacitance, code 1 (pF) | 3.32 | 3.39 | 3.26 | bandwidth |
+| I_B over I_A error (%) | 0.10 | 0.24 | 0.19 | headroom |
+| Gain, codes 1, 47, 48, 63 | 0.992, 0.999, 0.990, 0.996 | 0.996, 1.000, 1.000, 1.002 | 0.990, 0.999, 0.990, 1.005 | core |
+| Peak error, code 63 (% FS) | 0.16 | 0.10 | 0.57 | core |
 
-Below code 48 the gain sits within 0.5 % of its code-47 value from code 2 up, at every corner, because both sides run at one density. Over codes 48 to 63 the gain rises by 1.5 % at ff_hot, which is the slope's own drift with the quad, and the 47 to 48 step is 1.68 times its nominal there. Code 48 onwards is revision 3's loop at the same densities, and the code-63 fits (a1 = -0.63 and a3 = +0.52 % FS at tt, -0.03 and -0.12 at ss_cold) are unchanged from revision 3. Placing a1 near -0.48 a3 at every corner needs O1 and k to be set together, which has not been done yet.
+The smallest step at ss_cold is the 47 to 48 step. There the gain over I_B/I_A rises by 0.4 %, so the channel's gain falls by 1.7 % against a nominal 2.1 %. The channel's least headroom is still the bias block's cascode (16.4 mV at ss_cold, headroom bench), outside the core.
 
 ## Revision 3 figures
+
+These figures belong to revision 3 of the core (a 1/8 and a 7/8 input segment, the quad from code 32) and are kept for comparison.
 
 The rows marked core are `signoff sim signoff/gain_core.toml core --corner CORNER --schematic` (and without `--schematic` for the extracted layout). The AC figures are the plain block deck `benches/block/gain_core_ac.sp` with its kit header edited to each corner. Both are the schematic with junction areas and no wire loads, with ideal neighbours: S_A held at vdd - 0.28 V, an ideal 1 uA into `sb`, ideal DAC halves and the receiver's 1 GOhm (and 1 pF in the AC bench), `i_p` and `i_n` held at 0.85 V. x_o is (I(i_p) - I(i_n))/1 uA.
 

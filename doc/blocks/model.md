@@ -20,7 +20,7 @@ The index r is the core's code range. In the binary range (codes 1 to 47) the in
 
 ## Fit
 
-The model bench (`benches/model.tcl`, the bench `model` of `signoff/torus_vga.toml`) fits the parameters at each corner from one ngspice run of the whole channel on the netlists that sign-off gives. While the drawn core is still revision 3, every leaf, the gain core included, runs as its schematic.
+The model bench (`benches/model.tcl`, the bench `model` of `signoff/torus_vga.toml`) fits the parameters at each corner from one ngspice run of the whole channel on the netlists that sign-off gives. The gain core runs as its extracted layout and every other leaf as its schematic.
 
 | Parameter | Taken from |
 |---|---|
@@ -37,17 +37,17 @@ The committed parameter file `model/tt/torus_vga_parameters.svh` is the fit at t
 
 ## Results
 
-From `signoff sim signoff/torus_vga.toml model --corner C` at each corner, with every leaf as its schematic. The transistors' column is the schematic channel and the model's column is the model with the fit of the same run.
+From `signoff sim signoff/torus_vga.toml model --corner C` at each corner, with the gain core as its extracted layout and every other leaf as its schematic. The transistors' column is that channel and the model's column is the model with the fit of the same run.
 
 | Corner | Transistors' peak error (%) | Model's peak error (%) | delta_pp |
 |---|---|---|---|
-| tt | 0.656 | 0.690 | 0.034 |
-| ss_cold | 0.221 | 0.270 | 0.049 |
-| ff_hot | 0.705 | 0.745 | 0.040 |
+| tt | 0.225 | 0.251 | 0.026 |
+| ss_cold | 0.108 | 0.227 | 0.119 |
+| ff_hot | 0.502 | 0.542 | 0.040 |
 
-At tt the committed file gives committed_delta_pp = 0.034, the same as the fit of that run. The model reads a little worse than the transistors at every corner. At tt the error left once the gain is taken out is close to a cube of x_i, and the model's series stays within 0.11 % of full scale of it over the whole triangle. The largest gap is at |x_i| = 0.8, where the rising and the falling pass of the transistors' triangle differ by about 0.1 % and the series falls between them.
+At tt the committed file gives committed_delta_pp = 0.026, the same as the fit of that run. The model reads a little worse than the transistors at every corner, most at ss_cold, where the transistors' error is small and not a clean cube of x_i, so the two-term series cannot follow it.
 
-We compared the interpolated gain of each corner's fit with the gain at every code from the gain sweep at the same corner (`signoff sim signoff/torus_vga.toml gain_sweep --corner C`, schematic). The model is within 0.31 % of the transistors at tt, 0.17 % at ss_cold and 0.41 % at ff_hot, and within 0.03 % over the quad range at every corner. The largest gap is at code 4 at every corner. The binary range's gain rises from code 1 to about code 8 and is nearly flat beyond (at tt 0.989 at code 1, 0.995 at code 4 and 0.997 from code 31), so the log-N line between codes 1 and 47 reads low over the first codes. One gain per range, the mean of its two ends, would be off by up to 0.39 %, 0.21 % and 0.63 %. This comparison was computed from the two runs' printed gains, not in the model bench.
+On the schematic core, before the code-63 loop was resized (k = 0.95, O1 at 16 nA per square), we compared the interpolated gain of each corner's fit with the gain at every code from the gain sweep at the same corner (`signoff sim signoff/torus_vga.toml gain_sweep --corner C`, schematic). The model is within 0.31 % of the transistors at tt, 0.17 % at ss_cold and 0.41 % at ff_hot, and within 0.03 % over the quad range at every corner. The largest gap is at code 4 at every corner. The binary range's gain rises from code 1 to about code 8 and is nearly flat beyond (at tt 0.989 at code 1, 0.995 at code 4 and 0.997 from code 31), so the log-N line between codes 1 and 47 reads low over the first codes. One gain per range, the mean of its two ends, would be off by up to 0.39 %, 0.21 % and 0.63 %. This comparison was computed from the two runs' printed gains, not in the model bench.
 
 ## Limits of the model
 
