@@ -41,8 +41,14 @@ proc read_file {path} {
 # Offset, output common mode and gain at both ends of each code range (1 to 47
 # on the binary groups, 48 to 63 on group Q with the quad), the bandwidth at
 # code 1 and the linearity triangle at code 63, all on the netlists that signoff
-# gives.
-set codes {1 47 48 63}
+# gives. Each range end names the parameters that the model takes there.
+set range_ends {
+    1 {GAIN_CODE1 OFFSET_BINARY}
+    47 {GAIN_CODE47 OFFSET_BINARY}
+    48 {GAIN_CODE48 OFFSET_QUAD}
+    63 {GAIN_CODE63 OFFSET_QUAD}
+}
+set codes [dict keys $range_ends]
 set deck [list "* torus-vga model fit runs"]
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root spice torus_vga.spice]] {
     lappend deck ".include $path"
@@ -133,13 +139,6 @@ dict for {name value} $parameters {
 # The same triangle in Icarus and in Verilator, code 0 against code 1, and x_i =
 # +-0.5 at both ends of each code range. The output is read back through R_f of
 # the parameter file, as the deck reads it.
-set range_ends {
-    1 {GAIN_CODE1 OFFSET_BINARY}
-    47 {GAIN_CODE47 OFFSET_BINARY}
-    48 {GAIN_CODE48 OFFSET_QUAD}
-    63 {GAIN_CODE63 OFFSET_QUAD}
-}
-
 proc model_curve {simulator folder} {
     global root range_ends
     set sources [list [file join $root model torus_vga_model.sv] [file join $root benches model sweep_tb.sv]]
