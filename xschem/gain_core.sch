@@ -7,7 +7,7 @@ E {}
 T {torus-vga gain core: binary input groups, group Q, correction quad, output sets} -640 -1560 0 0 0.5 0.5 {}
 T {branch 1 (G1 = in_p, H1 = h_p, P1 = p_p)} 0 -1460 0 0 0.4 0.4 {}
 T {branch 2 (G2 = in_n, H2 = h_n, P2 = p_n), the mirror image of branch 1} 0 100 0 0 0.4 0.4 {}
-T {every loop device has the unit W/L 17.69/2.83 (6.25), the code-63 loop at four times the area} -640 -1500 0 0 0.25 0.25 {}
+T {loop devices other than the quad large devices have the unit W/L 17.69/2.83 (6.25), the code-63 loop at four times the area} -640 -1500 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -760 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -720 0 0 {name=p3 lab=in_p}
