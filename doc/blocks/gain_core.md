@@ -54,7 +54,7 @@ Over codes 48 to 63 the gain drifts by 0.7 % at tt, 0.2 % at ss_cold and 1.5 % a
 
 ## Offset at code 63
 
-The offset at code 63 is the loop's voltage error between the sides over about 2 x 57 mV, plus the current errors of the quad mirrors, the OTA's input sinks and the DAC halves. The kit models mismatch as a threshold shift of 5.856 mV um / sqrt(WL) for pfet_01v8 and 3.356 mV um / sqrt(WL) for nfet_01v8. We found each contributor's share with the offset bench's own 30 seeds at tt, with every device's mismatch switched off except those of one group (the kit scales the shift by 1/sqrt(mult), and mult does nothing else in its subcircuits, so the others were given mult = 1e12 in a copy of the run's netlist):
+The offset at code 63 is the loop's voltage error between the sides over about 2 x 57 mV, plus the current errors of the quad mirrors, the OTA's input sinks and the DAC halves. The kit models mismatch as a threshold shift of 5.856 mV um / sqrt(WL) for pfet_01v8 and 3.356 mV um / sqrt(WL) for nfet_01v8. We found each contributor's share with the offset bench's own 30 seeds at tt on the schematic core, with every device's mismatch switched off except those of one group (the kit scales the shift by 1/sqrt(mult), and mult does nothing else in its subcircuits, so the others were given mult = 1e12 in a copy of the run's netlist):
 
 | Contributor | Devices per side | Area per side (um2) | Sigma (% FS) | Plan |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ The offset at code 63 is the loop's voltage error between the sides over about 2
 | Bias and S_A regulator | | | 0.01 | |
 | Sum of squares | | | 0.44 | 0.43 |
 
-The whole offset bench with every device mismatched gives 0.40 % on the same seeds (schematic core), so the groups add up as independent terms within the scatter of 30 samples. Quad large and O1 carry the most, because the large devices are short and O1 runs at the lowest gm/I of the loop.
+The whole offset bench with every device mismatched gives 0.40 % on the same seeds (schematic core) and 0.36 % on the extracted core (sign-off run), so the groups add up as independent terms within the scatter of 30 samples. Quad large and O1 carry the most, because the large devices are short and O1 runs at the lowest gm/I of the loop.
 
 ## Sizes
 
