@@ -10,10 +10,10 @@ LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
-BENCHES := linearity quad gain gain_sweep offset bandwidth stability supply function startup step headroom swing overload model
+BENCHES := linearity quad gain gain_sweep gain_mismatch offset bandwidth stability supply function startup step headroom swing overload model
 LOGIC_BENCHES := logic flow
 
-.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings model-parameters \
+.PHONY: all packages netlist kit layout layout-plot test channel signoff crossings grid model-parameters \
 	datasheet-runs datasheet-plots flow clean $(BENCHES:%=bench-%) $(LOGIC_BENCHES:%=bench-%)
 
 all: netlist kit layout
@@ -98,6 +98,11 @@ signoff: all
 # passives, outside CI
 crossings: all
 	signoff run benches/crossings.toml
+
+# the gain bench's operating points over every process of the kit, 1.62 to 1.98 V and
+# -10 to 70 C, with the solver's stepping counted, outside CI
+grid: all
+	signoff run benches/grid.toml
 
 # The committed tt parameter file of the channel model is the model bench's fit at tt.
 # The bench then fails its own comparison with the old file, so its status is not

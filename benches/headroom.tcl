@@ -10,6 +10,8 @@ set triode {
     xdut.xota.xmsd:*    "start-up detector pull-down, holds kick at the rail"
     xdut.xota.xmn*_2:*  "lower segments of the stacked L=60 sinks, one long device with the top segment"
     xdut.xota.xmn*_3:*  "lower segments of the stacked L=60 sinks, one long device with the top segment"
+    xdut.xbias.xm3[1-4]:* "lower segments of the stacked L=40 mirror sinks, one long device with the top segment"
+    xdut.xbias.xm40:*   "lower segment of the DAC reference sink's stack, one long device with the top segment"
     xdut.xbias.xm25:*   "DAC fast-charge detector, holds dac_start at ground once dac_bias is up"
     xdut.xbias.xm2[789]:* "start timer and inverter, logic"
     xdut.xbias.xm30:*   "start inverter, logic"

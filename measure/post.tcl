@@ -3,6 +3,7 @@
 #
 #   post.tcl peak RAW FIGURE [LIMIT]      FIGURE = peak error of RAW (x_i, x_o)
 #   post.tcl improvement RAW_WITH RAW_WITHOUT
+#   post.tcl stepping                     operating points that needed stepping, from run.log
 #
 # RAW names a file in $SIGNOFF_DIR. Any failure exits non-zero.
 
@@ -39,8 +40,19 @@ if {[catch {
             puts [format "peak_error_shorted_pct = %.4f" $peak_without]
             puts [format "improvement = %.3f" [measure::improvement $peak_without $peak_with]]
         }
+        stepping {
+            set log [open [file join $::env(SIGNOFF_DIR) run.log] r]
+            set text [read $log]
+            close $log
+            set analyses [regexp -all {Doing analysis at TEMP} $text]
+            if {$analyses == 0} {
+                error "run.log holds no analysis"
+            }
+            set count [regexp -all -nocase {starting (true |dynamic )?(source|gmin) stepping|transient op started} $text]
+            puts "stepping = $count"
+        }
         default {
-            error "unknown mode '$mode', expected peak or improvement"
+            error "unknown mode '$mode', expected peak, improvement or stepping"
         }
     }
 } message]} {

@@ -17,14 +17,14 @@ C {iopin.sym} -400 -240 0 0 {name=p10 lab=ota_ibn}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=start}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -500 0 0 {name=R1
 W=0.35
-L=35
+L=18
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -530 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=ng}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
-T {cascode level, I R about 0.2 V} 40 -510 0 0 0.2 0.2 {}
+T {cascode level, I R about 0.1 V} 40 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=M1
 W=16
 L=1
@@ -45,8 +45,8 @@ C {lab_pin.sym} 20 -370 0 0 {name=l6 lab=ng}
 C {lab_pin.sym} 20 -310 0 0 {name=l7 lab=nx0}
 T {reference cascode} 60 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M2
-W=8
-L=4
+W=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,8 +61,8 @@ spiceprefix=X
 C {lab_pin.sym} -20 -180 0 0 {name=l8 lab=ng}
 C {lab_pin.sym} 20 -180 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 20 -210 0 0 {name=l10 lab=nx0}
-C {lab_pin.sym} 20 -150 0 0 {name=l11 lab=vss}
-T {reference, L=4 for matching} 60 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -150 0 0 {name=l11 lab=nstack0}
+T {reference, upper half of a 4/40 stack} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=M3
 W=16
 L=1
@@ -82,8 +82,8 @@ C {lab_pin.sym} 20 -20 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 -50 0 0 {name=l14 lab=cell_ibp}
 C {lab_pin.sym} 20 10 0 0 {name=l15 lab=nx1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M4
-W=8
-L=4
+W=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ spiceprefix=X
 C {lab_pin.sym} -20 140 0 0 {name=l16 lab=ng}
 C {lab_pin.sym} 20 140 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 110 0 0 {name=l18 lab=nx1}
-C {lab_pin.sym} 20 170 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 170 0 0 {name=l19 lab=nstack1}
 T {cell_ibp sink, 1:1} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
 W=16
@@ -119,8 +119,8 @@ C {lab_pin.sym} 20 300 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 270 0 0 {name=l22 lab=ota_ibp}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=nx2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M6
-W=8
-L=4
+W=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -135,7 +135,7 @@ spiceprefix=X
 C {lab_pin.sym} -20 460 0 0 {name=l24 lab=ng}
 C {lab_pin.sym} 20 460 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 430 0 0 {name=l26 lab=nx2}
-C {lab_pin.sym} 20 490 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 490 0 0 {name=l27 lab=nstack2}
 T {ota_ibp sink, 1:1} 60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=M7
 W=16
@@ -156,8 +156,8 @@ C {lab_pin.sym} 20 620 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 20 590 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 20 650 0 0 {name=l31 lab=nx3}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -500 0 0 {name=M8
-W=8
-L=4
+W=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,7 +172,7 @@ spiceprefix=X
 C {lab_pin.sym} 400 -500 0 0 {name=l32 lab=ng}
 C {lab_pin.sym} 440 -500 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 440 -530 0 0 {name=l34 lab=nx3}
-C {lab_pin.sym} 440 -470 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 440 -470 0 0 {name=l35 lab=nstack3}
 T {PMOS reference sink, 1:1} 480 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -340 0 0 {name=M10
 W=2.0
@@ -188,21 +188,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 400 -340 0 0 {name=l36 lab=ng}
+C {lab_pin.sym} 400 -340 0 0 {name=l36 lab=sink_gate}
 C {lab_pin.sym} 440 -340 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 440 -370 0 0 {name=l38 lab=ga}
 C {lab_pin.sym} 440 -310 0 0 {name=l39 lab=vss}
 T {sa_ref branch, 0.25 uA, no cascode: ga is 0.34 V at ss_cold} 480 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 840 -500 0 0 {name=R2
 W=0.35
-L=25
+L=8
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 840 -530 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 840 -470 0 0 {name=l41 lab=pb}
 C {lab_pin.sym} 820 -500 0 0 {name=l42 lab=vdd}
-T {cascode level, I R about 0.2 V} 880 -510 0 0 0.2 0.2 {}
+T {cascode level, I R about 0.1 V} 880 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -340 0 0 {name=M11
 W=40
 L=0.5
@@ -240,7 +240,7 @@ C {lab_pin.sym} 820 -180 0 0 {name=l47 lab=pg}
 C {lab_pin.sym} 860 -180 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 860 -210 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 860 -150 0 0 {name=l50 lab=px0}
-T {reference, L=4 for matching} 900 -190 0 0 0.2 0.2 {}
+T {reference, upper half of a 4/40 stack} 900 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -20 0 0 {name=M13
 W=40
 L=0.5
@@ -329,14 +329,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 620 0 0 {name=l67 lab=pb}
+C {lab_pin.sym} 820 620 0 0 {name=l67 lab=dac_cascode}
 C {lab_pin.sym} 860 620 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 860 590 0 0 {name=l69 lab=px3}
 C {lab_pin.sym} 860 650 0 0 {name=l70 lab=dac_bias}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -500 0 0 {name=M18
-W=38.4
-L=2
-nf=1
+W=153.6
+L=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -347,11 +347,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1240 -500 0 0 {name=l71 lab=pg}
+C {lab_pin.sym} 1240 -500 0 0 {name=l71 lab=dac_gate}
 C {lab_pin.sym} 1280 -500 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 1280 -530 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1280 -470 0 0 {name=l74 lab=px3}
-T {dac_bias source, 0.96 uA for 12 DAC units} 1320 -510 0 0 0.2 0.2 {}
+T {dac_bias source, 0.96 uA for 12 DAC units, on the DAC reference} 1320 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -340 0 0 {name=M19
 W=16.0
 L=0.5
@@ -618,3 +618,217 @@ C {lab_pin.sym} 2540 140 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2540 110 0 0 {name=l132 lab=start}
 C {lab_pin.sym} 2540 170 0 0 {name=l133 lab=vss}
 T {start at vss once the timer has run} 2580 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=M31
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -500 0 0 {name=l200 lab=ng}
+C {lab_pin.sym} 2620 -500 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 2620 -530 0 0 {name=l202 lab=nstack0}
+C {lab_pin.sym} 2620 -470 0 0 {name=l203 lab=vss}
+T {lower halves of the 4/40 mirror stacks} 2660 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -340 0 0 {name=M32
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -340 0 0 {name=l204 lab=ng}
+C {lab_pin.sym} 2620 -340 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 2620 -370 0 0 {name=l206 lab=nstack1}
+C {lab_pin.sym} 2620 -310 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -180 0 0 {name=M33
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -180 0 0 {name=l208 lab=ng}
+C {lab_pin.sym} 2620 -180 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 2620 -210 0 0 {name=l210 lab=nstack2}
+C {lab_pin.sym} 2620 -150 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -20 0 0 {name=M34
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -20 0 0 {name=l212 lab=ng}
+C {lab_pin.sym} 2620 -20 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 2620 -50 0 0 {name=l214 lab=nstack3}
+C {lab_pin.sym} 2620 10 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -500 0 0 {name=M38
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -500 0 0 {name=l228 lab=iref}
+C {lab_pin.sym} 3420 -500 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 3420 -530 0 0 {name=l230 lab=dac_cascode}
+C {lab_pin.sym} 3420 -470 0 0 {name=l231 lab=dac_sink}
+T {DAC PMOS reference sink, 1:1} 3460 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -340 0 0 {name=M39
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -340 0 0 {name=l232 lab=ng}
+C {lab_pin.sym} 3420 -340 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 3420 -370 0 0 {name=l234 lab=dac_sink}
+C {lab_pin.sym} 3420 -310 0 0 {name=l235 lab=dac_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -180 0 0 {name=M40
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -180 0 0 {name=l236 lab=ng}
+C {lab_pin.sym} 3420 -180 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 3420 -210 0 0 {name=l238 lab=dac_stack}
+C {lab_pin.sym} 3420 -150 0 0 {name=l239 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -340 0 0 {name=M41
+W=40
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3780 -340 0 0 {name=l240 lab=dac_cascode}
+C {lab_pin.sym} 3820 -340 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 3820 -370 0 0 {name=l242 lab=dac_source}
+C {lab_pin.sym} 3820 -310 0 0 {name=l243 lab=dac_gate}
+T {DAC reference cascode} 3860 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -180 0 0 {name=M42
+W=160
+L=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3780 -180 0 0 {name=l244 lab=dac_gate}
+C {lab_pin.sym} 3820 -180 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 3820 -210 0 0 {name=l246 lab=vdd}
+C {lab_pin.sym} 3820 -150 0 0 {name=l247 lab=dac_source}
+T {DAC reference, 160/8 for matching} 3860 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3800 -500 0 0 {name=R6
+W=0.35
+L=8
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3800 -530 0 0 {name=l190 lab=dac_gate}
+C {lab_pin.sym} 3800 -470 0 0 {name=l191 lab=dac_cascode}
+C {lab_pin.sym} 3780 -500 0 0 {name=l192 lab=vdd}
+T {cascode level, I R about 0.1 V} 3840 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -500 0 0 {name=M43
+W=40
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -500 0 0 {name=l197 lab=pg}
+C {lab_pin.sym} 3020 -500 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} 3020 -530 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 3020 -470 0 0 {name=l189 lab=sink_gate}
+T {1 uA into the sa_ref sink diode} 3060 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -340 0 0 {name=M44
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -340 0 0 {name=l193 lab=sink_gate}
+C {lab_pin.sym} 3020 -340 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 3020 -370 0 0 {name=l195 lab=sink_gate}
+C {lab_pin.sym} 3020 -310 0 0 {name=l196 lab=vss}
+T {sa_ref sink diode, 8/4 like the old mirror, so M10 copies 1/4 of it} 3060 -350 0 0 0.2 0.2 {}

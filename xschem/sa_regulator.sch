@@ -285,9 +285,9 @@ C {lab_pin.sym} 2260 0 0 1 {name=l57 lab=bd}
 C {lab_pin.sym} 2260 30 0 1 {name=l58 lab=cell_ibp}
 T {series device: holds the drain of Mbp at sa} 2180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 -300 0 0 {name=Mbp
-W=200
-L=4
-nf=8
+W=80
+L=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -304,9 +304,9 @@ C {lab_pin.sym} 2260 -300 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2260 -270 0 1 {name=l62 lab=bd}
 T {I_B reference: same V_SD as Mib} 2180 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -300 0 0 {name=Mib
-W=200
-L=4
-nf=8
+W=80
+L=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,4 +321,4 @@ C {lab_pin.sym} 2540 -300 0 0 {name=l63 lab=cell_ibp}
 C {lab_pin.sym} 2580 -330 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 2580 -300 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2580 -270 0 1 {name=l66 lab=sb}
-T {I_B tail: L=4 has the lowest output conductance of the kit's long bins} 2500 -250 0 0 0.2 0.2 {}
+T {I_B tail: W/L 5 in moderate inversion, 1280 um2 for matching} 2500 -250 0 0 0.2 0.2 {}
