@@ -28,6 +28,12 @@ crx_sn s_in_n 0 1p
 cload_sp s_out_p 0 2p
 cload_sn s_out_n 0 2p
 
+* the copy's gain core starts at code 63's levels, as the channel's does
+.nodeset v(s_in_p)={level_g} v(s_in_n)={level_g}
++ v(xshorted.xcore.qgate_p)={level_g} v(xshorted.xcore.qgate_n)={level_g}
++ v(xshorted.xcore.ogate_p)={level_g} v(xshorted.xcore.ogate_n)={level_g}
++ v(xshorted.xcore.zgate_p)={vdd-0.33} v(xshorted.xcore.zgate_n)={vdd-0.33}
+
 .control
 set filetype=ascii
 save v(xi_ctl) v(out_p) v(out_n) v(replica_a) v(replica_b) v(s_out_p) v(s_out_n)
