@@ -14,7 +14,8 @@ reviewer who had no part in it (R20 to R23). Revision 4 of the plan, which
 holds the gain at every code, was read by one more such reviewer (R24), and
 revision 4 as built by another (R27 and R28). The resized code-63 loop, the
 gate-switched output sets and the quad held at vss below code 48 were read by one
-more (R33 and R34).
+more (R33 and R34). The review of the revision-4 schematic found the gain's spread
+under mismatch, the node sets and the bias cascode's headroom (R29 to R32).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -251,6 +252,44 @@ is not built yet, and the item stands in ``signoff/pending``.
        step from code 55 to 56 should then raise the gain, against gain_step_min) is
        not yet tried.
      - faults check of ``signoff/torus_vga.toml`` at every corner
+   * - R29
+     - The gain's spread under mismatch came from the bias currents, not the core.
+       At tt over 30 samples the gain over nominal I_B/I_A spread from 0.946 to
+       1.079, with a sigma of 3.0 to 3.1 % at every code, so the 4 % gain window was
+       about 1.3 sigma. The bias block's 8/4 NMOS mirrors and 40/2 PMOS pair each
+       gave about 1.7 % in weak inversion.
+     - degrades margin
+     - The NMOS mirrors are 4/40 stacks in strong inversion, the DAC has its own
+       160/8 PMOS reference pair, and Mbp/Mib in the S_A regulator are 80/16. Rows
+       gain_sigma_code1, gain_sigma_code8 and gain_sigma_code63 hold the sigma to
+       1 %. The I_A sigma at code 1 stays above 0.7 %, because the single DAC unit
+       per half gives about 0.6 % by itself (``signoff/pending``).
+     - gain_mismatch bench, 30 fixed-seed samples at tt, read from the currents in
+       the channel's own R_f
+   * - R30
+     - The node sets held only at the three corners. At ss, 1.98 V, -10 C Newton
+       missed the operating point at 6 of 63 codes, and source stepping overflowed
+       res_xhigh_po's body expression at one of them.
+     - degrades margin
+     - The node sets are written from the rails that each node follows, with the
+       middle of its spread over the kit's processes and the ranges of supply and
+       temperature as the constant, and the bench fixture starts the gain core's
+       gates at the code's own levels. Two points of the grid still step (see
+       ``doc/design.md``).
+     - ``make grid``: the gain bench at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V,
+       -10, 27 and 70 C, with its stepping counted
+   * - R31
+     - The peak error at ss, 1.98 V, -10 C was five times that at ss_cold on
+       revision 3 (0.53 % against 0.11 %).
+     - degrades margin
+     - Revision 4's figure at that crossing is in ``doc/design.md``.
+     - ``make crossings``, linearity and quad benches
+   * - R32
+     - The bias block's cascode XM7 had 16.4 mV of V_DS - V_dsat at ss_cold.
+     - degrades margin
+     - R2 is 8 um instead of 25 um, so the PMOS cascode gate ``pb`` sits about
+       0.1 V higher, and XM7 has 86.6 mV at ss_cold.
+     - headroom bench at every corner and crossing
    * - R33
      - At ss_cold with x_i = 0.8, the 47 to 48 step puts the output at 1.36 times its
        final value 20 us after the edge, and it settles within 10 mV only after

@@ -28,17 +28,18 @@ The leaves are xschem schematics in `xschem/` (bias, dac, gain_core, sa_regulato
 
 ## Results
 
-`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout and every other leaf as its schematic with junction areas and estimated wire loads. It ends in SIGNOFF PASS: every binding row and every own row is met, the gain over I_B/I_A stays within 0.986 to 1.005 at every code and corner, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` checks the drawn core alone (DRC, LVS, extraction, its peak error and a planted layout fault) and ends in SIGNOFF PASS.
+`signoff run signoff/torus_vga.toml` runs every bench at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low), with the gain core as its extracted layout and every other leaf as its schematic with junction areas and estimated wire loads. It ends in SIGNOFF PASS: every binding row and every own row is met, the gain over I_B/I_A stays within 1.5 % of 1 at every code and corner, its sigma under mismatch is at most 1 % at codes 1, 8 and 63, the model agrees with the transistors, the gain-code register passes its logic bench, reset test and flow, and the faults check catches its three planted faults. `signoff run signoff/gain_core.toml` checks the drawn core alone (DRC, LVS, extraction, its peak error and a planted layout fault) and ends in SIGNOFF PASS.
 
 | Main figure (extracted core, `signoff run signoff/torus_vga.toml`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.22 | 0.11 | 0.50 |
-| Gain over I_B/I_A, worst of codes 1 to 63 | 0.96 to 1.04 | 0.989 | 1.005 | 0.986 |
-| -3 dB bandwidth, code 1 (kHz) | >= 50 | 67.1 | 71.0 | 65.2 |
-| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.36 | | |
-| Model against transistors, code 63 (pp) | <= 0.3 | 0.026 | | |
+| Peak \|x_o - x_i\|, \|x_i\| <= 0.8, code 63 (% FS) | <= 1.5 | 0.14 | 0.17 | 0.61 |
+| Gain over I_B/I_A, worst of codes 1 to 63 | 0.96 to 1.04 | 0.989 | 0.995 | 0.985 |
+| Gain sigma under mismatch, codes 1 / 8 / 63, 30 samples (%) | <= 1 | 0.997 / 0.792 / 0.787 | | |
+| -3 dB bandwidth, code 1 (kHz) | >= 50 | 67.1 | 70.9 | 65.1 |
+| Offset sigma, code 63, 30 samples (% FS) | <= 1.0 | 0.434 | | |
+| Model against transistors, code 63 (pp) | <= 0.3 | 0.031 | | |
 
-The datasheet, `doc/datasheet.md`, lists every row with its value at each corner and its run, with the curves. The offset stretch row is met (0.36 % against 0.5 %) and held by an own row. The quad improvement stretch row is met at tt (5.91) and ff_hot (7.17) but not at ss_cold, where its best figure after three recorded attempts is 3.44 against 5 (`doc/failures.md`), and it stands in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, lists every row with its value at each corner and its run, with the curves. The offset stretch row is met (0.434 % against 0.5 %) and held by an own row. The quad improvement stretch row is met at tt (10.7) and ff_hot (6.66) but not at ss_cold, where its best figure after three recorded attempts is 3.55 against 5 (`doc/failures.md`). `signoff/pending` also lists I_A's sigma at code 1 (about 0.81 % against the 0.7 % aimed at for each bias current) and five cold points of the operating-point grid that still need source stepping (`doc/design.md`).
 
 ## Use
 
@@ -49,7 +50,7 @@ Two commands set up and run everything on a fresh machine of this kind:
 | `make channel` | installs the Debian packages it needs, netlists the schematics, draws the gain core and runs every bench of the channel, the model, the logic and its flow at the typical corner, printing each figure (it exits non-zero while a row is missed) |
 | `make test` | runs the tcltest cases of the peak-error measurement, the model fit and the plot scripts' run readers |
 
-`make signoff` runs the whole sign-off at every corner, `make bench-NAME` one bench at tt, `make crossings` the channel's short benches at the crossings of the specification's ranges, and `make layout-plot` renders `doc/plots/gain_core_layout.png`. `make datasheet-runs` runs the benches behind the datasheet's curves (`benches/datasheet.toml`, two simulations at a time), and `make datasheet-plots` draws them into `doc/plots` with gnuplot (Debian package gnuplot-nox).
+`make signoff` runs the whole sign-off at every corner, `make bench-NAME` one bench at tt, `make crossings` the channel's short benches, the gain sweep and the quad bench at the crossings of the specification's ranges, `make grid` the gain bench's operating points over every process of the kit, 1.62 to 1.98 V and -10 to 70 C, and `make layout-plot` renders `doc/plots/gain_core_layout.png`. `make datasheet-runs` runs the benches behind the datasheet's curves (`benches/datasheet.toml`, two simulations at a time), and `make datasheet-plots` draws them into `doc/plots` with gnuplot (Debian package gnuplot-nox).
 
 `make flow` takes the register through the OpenROAD flow, and `make model-parameters` writes the model's tt parameter file again from the circuit.
 
@@ -60,7 +61,7 @@ The project needs the machine's chip tools: ngspice, xschem, Magic, netgen, KLay
 | File | Contents |
 |---|---|
 | `doc/datasheet.md` | the datasheet: pins, operating conditions, every row at every corner with its source and run, the curves, and how to include the model |
-| `doc/design.md` | design notes: the gain core's revisions, headroom at the corners, the crossings, simulation facts |
+| `doc/design.md` | design notes: the gain core's revisions, headroom at the corners, the crossings, the operating-point grid, simulation facts |
 | `doc/blocks/*.md` | each block's circuit, sizes and block-bench figures, the drawn core's floorplan, the model's fit and the gain-code register |
 | `doc/design_review.rst` | the review table of the plan, with the test or run for each finding |
 | `doc/failures.md` | design failures with cause and fix |

@@ -30,68 +30,85 @@ The three corners of sign-off are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -10
 
 ## Results
 
-Every figure below is from `signoff run signoff/torus_vga.toml` on the drawn revision-4 gain core, which ends in SIGNOFF PASS. In that run the gain core is its extracted layout (capacitance only) and every other block is its schematic with junction areas and estimated wire loads. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model rows compare the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register. Offset rows are the sigma of 30 fixed-seed samples at tt.
+Every figure below is from `signoff run signoff/torus_vga.toml` on the drawn revision-4 gain core, with the bias mirrors sized for matching. In that run the gain core is its extracted layout (capacitance only) and every other block is its schematic with junction areas and estimated wire loads. The stability rows and the quad stretch row come from `signoff sim signoff/torus_vga.toml stability` and `quad` at the three corners, run after two of that run's bench fixes (the gain core's starting levels moved out of the stability bench's fixture, and the quad bench's shorted copy got its own), on the same netlists. x_o is the differential output voltage over R_f I_B, with R_f measured on a replica in the same run and I_B taken at its nominal 1 uA. The model rows compare the real-number model with the same transistor run, and the logic rows come from the RTL and the routed register. Offset and gain-sigma rows are the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| peak_error_code63 | <= 1.5 | 0.225 | 0.108 | 0.501 |
-| gain_code1 | >= 0.96 and <= 1.04 | 0.990 | 0.995 | 0.986 |
-| gain_code8 | >= 0.96 and <= 1.04 | 0.996 | 0.999 | 0.995 |
-| gain_code63 | >= 0.96 and <= 1.04 | 0.996 | 1.005 | 1.003 |
-| offset_sigma | <= 1 | 0.36 |  |  |
-| bandwidth_code1 | >= 50 | 67.1 | 71.0 | 65.2 |
-| phase_margin | >= 55 | 83.4 | 96.1 | 69.6 |
-| supply_current_code63 | <= 110 | 56.4 |  |  |
-| model_agreement | <= 0.3 | 0.0264 |  |  |
-| quad_improvement (stretch) | >= 5 | 5.91 | 3.44 | 7.17 |
-| offset_sigma_stretch (stretch) | <= 0.5 | 0.36 |  |  |
-| function_tt | <= 2 | 0.261 |  |  |
-| function | <= 2 | 0.261 | 0.165 | 0.456 |
+| peak_error_code63 | <= 1.5 | 0.143 | 0.169 | 0.613 |
+| gain_code1 | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.985 |
+| gain_code8 | >= 0.96 and <= 1.04 | 0.996 | 0.999 | 0.994 |
+| gain_code63 | >= 0.96 and <= 1.04 | 0.997 | 1.004 | 1.005 |
+| offset_sigma | <= 1 | 0.434 |  |  |
+| bandwidth_code1 | >= 50 | 67.1 | 70.9 | 65.1 |
+| phase_margin | >= 55 | 83.3 | 96.0 | 69.5 |
+| supply_current_code63 | <= 110 | 58.3 |  |  |
+| model_agreement | <= 0.3 | 0.0314 |  |  |
+| quad_improvement (stretch) | >= 5 | 10.7 | 3.55 | 6.66 |
+| offset_sigma_stretch (stretch) | <= 0.5 | 0.434 |  |  |
+| function_tt | <= 2 | 0.186 |  |  |
+| function | <= 2 | 0.186 | 0.213 | 0.565 |
 | cm_phase_margin | >= 55 | 81.6 | 81.4 | 81.2 |
-| startup | <= 100 | 26.0 | 28.2 | 24.8 |
+| startup | <= 100 | 28.2 | 34.9 | 23.8 |
 | logic_bench | <= 0 | 0 |  |  |
 | logic_reset | <= 0 | 0 |  |  |
 | flow_setup_slack | >= 0 | 75.5 |  |  |
 | flow_hold_slack | >= 0 | 0.223 |  |  |
 | flow_violations | <= 0 | 0 |  |  |
-| headroom | >= 0 | 80.1 | 16.4 | 86.6 |
-| current_ratio | <= 0.5 | 0.097 | 0.237 | 0.187 |
-| swing_margin | >= 0 | 359.6 | 223.2 | 406.6 |
-| gain_every_code | >= 0.96 and <= 1.04 | 0.989 | 1.005 | 0.986 |
-| gain_step_min | >= 0 | 0.974 | 0.833 | 0.943 |
-| gain_step_max | <= 2 | 1.390 | 1.000 | 1.360 |
+| headroom | >= 0 | 80.1 | 31.7 | 72.1 |
+| current_ratio | <= 0.5 | 0.211 | 0.369 | 0.218 |
+| swing_margin | >= 0 | 359.4 | 223.3 | 406.0 |
+| gain_every_code | >= 0.96 and <= 1.04 | 0.989 | 0.995 | 0.985 |
+| gain_step_min | >= 0 | 0.971 | 0.883 | 0.941 |
+| gain_step_max | <= 2 | 1.338 | 1.000 | 1.311 |
 | node_capacitance | <= 4 | 3.32 | 3.39 | 3.26 |
-| offset_sigma_held | <= 0.5 | 0.36 |  |  |
-| offset_sigma_code1 | <= 3 | 1.22 |  |  |
-| startup_level | <= 50 | 5.78 | 4.22 | 6.88 |
+| offset_sigma_held | <= 0.5 | 0.434 |  |  |
+| offset_sigma_code1 | <= 3 | 1.16 |  |  |
+| gain_sigma_code1 | <= 1 | 0.997 |  |  |
+| gain_sigma_code8 | <= 1 | 0.792 |  |  |
+| gain_sigma_code63 | <= 1 | 0.787 |  |  |
+| startup_level | <= 50 | 5.82 | 4.29 | 6.94 |
 | sa_phase_margin_code1 | >= 55 | 72.4 | 72.7 | 72.6 |
 | sa_phase_margin_code8 | >= 55 | 77.8 | 78.5 | 77.4 |
 | sa_phase_margin_code63 | >= 55 | 84.7 | 85.0 | 84.4 |
-| code_step_up | <= 100 | 34.5 | 39.5 | 30.5 |
-| code_step_down | <= 100 | 53.6 | 62.5 | 46.0 |
-| code_step_level | <= 50 | 3.09 | 2.50 | 3.86 |
-| model_committed | <= 0.3 | 0.0264 |  |  |
-| overload_recovery | <= 100 | 53.8 | 60.3 | 45.8 |
+| code_step_up | <= 100 | 34.7 | 39.6 | 30.7 |
+| code_step_down | <= 100 | 53.8 | 62.4 | 46.0 |
+| code_step_level | <= 50 | 3.08 | 2.51 | 3.86 |
+| model_committed | <= 0.3 | 0.0314 |  |  |
+| overload_recovery | <= 100 | 53.8 | 60.2 | 46.2 |
 
 The first eleven rows are the specification's, followed by its whole-channel, start-up and logic rows, and then the project's own rows. The units are those of `signoff/torus_vga.toml` (% FS, kHz, deg, uA, us, mV, pp, ns).
 
-The offset stretch row is met (0.36 % against 0.5 %), and the own row offset_sigma_held now holds it. The quad improvement stretch row is met at tt (5.91) and ff_hot (7.17) but not at ss_cold (3.44 against 5). Three sweeps of the quad's and the output set's sizes were tried for it, and none reached 5 at ss_cold, where the cell without the quad is already within 0.37 % (`doc/failures.md`). The row stays in `signoff/pending` with its best figure.
+The offset stretch row is met (0.434 % against 0.5 %), and the own row offset_sigma_held holds it. The quad improvement stretch row is met at tt (10.7) and ff_hot (6.66) but not at ss_cold (3.55 against 5). Three sweeps of the quad's and the output set's sizes were tried for it, and none reached 5 at ss_cold, where the cell without the quad is already within 0.37 % (`doc/failures.md`). The row stays in `signoff/pending` with its best figure.
 
-The gain over I_B/I_A stays within 0.986 to 1.005 at every code from 1 to 63 at every corner (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.39 times its nominal, from code 47 to 48 at tt, where the quad range starts.
+The gain over I_B/I_A stays within 1.5 % of 1 at every code from 1 to 63 at every corner, the farthest being 0.985 at ff_hot (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.34 times its nominal, from code 47 to 48 at tt, where the quad range starts.
 
-The curves below are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`), on the same netlists as sign-off, with the extracted revision-4 core.
+The curves below are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`) with the extracted revision-4 core, made before the bias mirrors were resized for matching and not run again since. The figures in the text are the sign-off run's where they say so.
 
 ## Linearity
 
 ![x_o - x_i against x_i at code 63](plots/linearity_code63.png)
 
-The error at code 63 with the quad stays within 0.50 % of full scale at every corner (0.22, 0.11 and 0.50 % at tt, ss_cold and ff_hot). With the quad shorted, the same channel reaches 1.33 % at tt, 0.37 % at ss_cold and 3.60 % at ff_hot. The run datasheet's peak errors equal the sign-off run's.
+The error at code 63 with the quad stays within 0.62 % of full scale at every corner (0.14, 0.17 and 0.61 % at tt, ss_cold and ff_hot, sign-off run). With the quad shorted, the same channel reaches 1.67 % at tt, 0.59 % at ss_cold and 3.92 % at ff_hot (quad bench). The curve shows the earlier run, with 0.22, 0.11 and 0.50 %.
 
 ## Gain against the code
 
 ![gain over I_B/I_A against the code](plots/gain_codes.png)
 
-Below code 48 every active input unit and the output set O0 run at the same current per square, so the gain is flat from code 2 to 47 within 0.5 % at every corner and only code 1 sits lower (0.990, 0.995 and 0.986 at tt, ss_cold and ff_hot), where the receiver's 1 GOhm takes its share of 160 nA. At code 48 group Q and the quad take over, and the gain then rises by 0.7 % (tt), 0.2 % (ss_cold) and 1.5 % (ff_hot) up to code 63, with the slope of the kit's devices at the quad's densities. The model's gain law follows the two ranges (`doc/blocks/model.md`).
+Below code 48 every active input unit and the output set O0 run at the same current per square, so the gain is flat from code 2 to 47 within 0.5 % at every corner and only code 1 sits lower (0.989, 0.995 and 0.985 at tt, ss_cold and ff_hot, sign-off run), where the receiver's 1 GOhm takes its share of 160 nA. At code 48 group Q and the quad take over, and the gain then rises by 0.7 % (tt), 0.2 % (ss_cold) and 1.5 % (ff_hot) up to code 63, with the slope of the kit's devices at the quad's densities. The model's gain law follows the two ranges (`doc/blocks/model.md`).
+
+## Gain under mismatch
+
+The gain rows above hold at nominal devices. Under mismatch the current gain moves with the bias currents I_A and I_B, because the gain core holds its own ratio within about 0.1 %. The gain_mismatch bench reads the current gain from the currents in the channel's own feedback resistors, so neither R_f's own mismatch nor the bench's replica enters, and compares it with the nominal I_B/I_A. Over 30 fixed-seed samples at tt (sign-off run, extracted core):
+
+| Code | Sigma (%) | Mean (%) | Samples from (%) | to (%) | Row |
+|---|---|---|---|---|---|
+| 1 | 0.997 | -1.02 | -2.95 | +0.82 | gain_sigma_code1, at most 1 |
+| 8 | 0.792 | -0.29 | -2.00 | +1.03 | gain_sigma_code8, at most 1 |
+| 63 | 0.787 | -0.14 | -1.76 | +1.09 | gain_sigma_code63, at most 1 |
+
+The code-1 row is met with no margin to speak of. Its largest part is the single DAC unit per half (about 0.6 %), and the budget by mirror is in `doc/blocks/bias_dac.md`. The steps stay monotonic under mismatch: over the same samples the step from 31 to 32 lies between 0.92 and 1.14 of its nominal and the step from 47 to 48 between 1.24 and 1.43. In the sample with the largest code-1 error (sample 12, -2.95 %) they are 1.03 and 1.26.
+
+For the transimpedance, R_f adds its own spread over the corners (below, from 680 to 920 kOhm, -15 % and +15 % of its tt value), which is far larger than its mismatch between the two sides.
 
 ## Bandwidth
 
@@ -103,7 +120,7 @@ Code 1 is the slowest code, because the input nodes carry the receiver's 1 pF an
 
 ![offset histogram at code 63](plots/offset_code63.png)
 
-Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a mean of 0.003 % and a sigma of 0.36 % of full scale, with samples from -0.69 % to 0.82 % (run datasheet, the same seeds as sign-off). At code 1, where only input group B0 runs, the sigma is 1.22 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC. The budget by contributor is in `doc/blocks/gain_core.md`.
+Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a sigma of 0.434 % of full scale (sign-off run, after the bias mirrors were resized, which also changed the order of the samples' draws). Before the resizing, the run datasheet gave a mean of 0.003 % and a sigma of 0.36 %, with samples from -0.69 % to 0.82 %, and the offset curve below is that run's. At code 1, where only input group B0 runs, the sigma is 1.16 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC. The budget by contributor is in `doc/blocks/gain_core.md`.
 
 ## Overload
 

@@ -8,15 +8,17 @@ The I_B source in `sa_regulator` holds its reference device's drain at S_A's lev
 
 ## Headroom at the corners
 
-The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1, 8, 15, 16, 31, 32, 47, 48 and 63 and x_i = 0 and +-0.8, and gates at every corner. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks, the DAC's bit inverters and decode, the bias block's start timer, the gain core's switches). From `signoff run signoff/torus_vga.toml` (extracted gain core, other leaves schematic):
+The headroom bench (`benches/headroom.tcl`) prints the smallest V_DS - V_dsat over every transistor of the channel that carries more than 1 nA, at codes 1, 8, 15, 16, 31, 32, 47, 48 and 63 and x_i = 0 and +-0.8, and gates at every corner. Devices that work in triode by design are listed in the script with their reason (the OTA's start-up detector, the lower segments of its stacked sinks and of the bias block's stacked mirrors, the DAC's bit inverters and decode, the bias block's start timer, the gain core's switches). From `signoff run signoff/torus_vga.toml` (extracted gain core, other leaves schematic):
 
 | Corner | Smallest margin (mV) | Device | Where |
 |---|---|---|---|
-| tt | 80.2 | DAC unit sink | code 63, x_i = -0.8 |
-| ss_cold | 16.4 | bias block PMOS reference sink M7 | every code |
-| ff_hot | 86.6 | DAC reference unit | code 1 |
+| tt | 80.1 | DAC unit sink | code 63, x_i = -0.8 |
+| ss_cold | 31.7 | DAC unit switch | code 63, x_i = -0.8 |
+| ff_hot | 72.1 | top device of the bias block's `ng` diode stack, M2 | every code |
 
-The input node at ss_cold falls to 0.20 V at code 63 and to 0.21 V at code 7 with x_i = 0.8. The DAC's unit sinks and lvt switches hold there, and the switch is no longer the smallest margin.
+The bias block's PMOS reference sink cascode M7 had 16.4 mV at ss_cold, the least of the channel. With R2 at 8 um instead of 25 um its gate `pb` sits about 0.1 V higher, and M7 now has 86.6 mV at ss_cold, 342 mV at tt and 604 mV at ff_hot (same run). The DAC reference's sink cascode M38 has 75.4 mV at ss_cold (headroom bench, `signoff sim`, schematic bias).
+
+The input node at ss_cold falls to 0.20 V at code 63 and to 0.21 V at code 7 with x_i = 0.8. The DAC's unit sinks and lvt switches hold there, and at ss_cold the switch is the smallest margin of the channel.
 
 ## Code steps and the S_A regulator
 
@@ -40,6 +42,18 @@ The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, and fro
 | I_B/I_A against nominal (%) | 0.10 | 0.05 | 0.14 | 0.13 |
 
 The crossing of lvt against standard thresholds, on which the DAC's sink drain level depends, is not a corner of the kit's models and was not run.
+
+## Operating points over the whole range
+
+A chip team simulates the channel at its own corner, so the operating point has to come out of Newton at any process of the kit, supply and temperature. The node sets in `spice/torus_vga_nodeset.spice` are written from the rail each node follows, and the bench fixture starts the gain core's gates at the levels of the code in force. `make grid` runs the gain bench (codes 1, 8, 15, 16, 31, 32, 47, 48 and 63, each an operating point and an AC run) at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, and -10, 27 and 70 C, with typical resistors and capacitors, and counts the operating points that needed gmin or source stepping from the run's log (`signoff run benches/grid.toml`, extracted gain core, other leaves schematic, after the mirrors were resized for matching):
+
+| Points | Result |
+|---|---|
+| 40 of 45 | no stepping at any code |
+| sf at -10 C, 1.62 and 1.8 V | source stepping at every code, then solved |
+| ss, sf and fs at -10 C, 1.98 V | source stepping, and at one code res_xhigh_po's body expression overflows, which voids the run |
+
+Where the runs finished, the gain over I_B/I_A lay within 0.985 to 0.995 at code 1, 0.994 to 0.999 at code 8 and 0.987 to 1.015 at code 63. The five cold points are open (`signoff/pending`, `doc/failures.md`). Before this change, with node sets drawn as lines through the three corners, 20 points stepped and 6 ended in the overflow.
 
 ## Overload
 

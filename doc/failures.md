@@ -238,3 +238,33 @@ Cause: the bench feeds S_B from an ideal 1 uA source, which can also balance wit
 
 Fix: the bench starts sb at vdd - 0.3 V with a node set. In the channel, I_B comes from a PMOS that cannot lift sb above vdd.
 
+
+## A DC sweep of the mismatch bench left for a false operating point
+
+The first gain_mismatch bench read the gain from a two-point `dc` sweep of x_i. At tt, 7 of 20 mismatch samples gave about -45 % at one code.
+
+Cause: the sweep's second point, started from the first, converged to a solution with the bias block's `pg` at -4127 V and `pb` at +420 V. res_xhigh_po's voltage coefficient makes its resistance fall and then turn negative at a few hundred volts, so R2 has a second, false solution there.
+
+Fix: each level of x_i is an operating point of its own, started from the node sets.
+
+## Node sets fitted as lines through the three corners
+
+At 20 of the 45 points of the process, supply and temperature grid, the gain bench needed source stepping, and at 6 an ngspice error voided the run (revision 4 before this change, `make grid`).
+
+Cause: each node set was a line in vdd through the working points of tt, ss_cold and ff_hot. Those corners move vdd, process and temperature together, so a line through them carries the process and temperature drift of a V_GS as a slope in vdd, and it lands up to 0.3 V off at a crossing. Newton then jumps nodes across the res_xhigh_po feedback resistors far enough to overflow the body expression. Dropping the process-dependent node sets made it worse (every point stepped), and more Newton iterations (itl1 = 2000) let the divergence run further.
+
+Fix, in part: each level is written from the rail it follows, with the middle of its spread as the constant (a PMOS diode's node at vdd less its V_SG, an NMOS diode's at its V_GS, a virtual ground at 0.283 vdd plus a fixed drop). The OTA's cascode bias `vcn`, which had no node set, and the bias block's internal nodes were added, and the bench fixture starts the gain core's gate and quad nodes at the levels of the code in force. With the mirrors resized for matching, ss_cold (resistors high) then stepped at every code, and the PMOS levels were moved 0.05 V toward the slow, cold end. The grid (`make grid`) now has 40 of 45 points with no stepping. All five others are at -10 C: sf at 1.62 and 1.8 V step, and ss, sf and fs at 1.98 V end in the overflow. Newton there is sensitive to a few tens of millivolts on the PMOS reference's cascode gate `pb` and the sa_ref branch's `ga` (starting those two at their solution is enough), while the PMOS V_SG itself spreads by 0.23 V over the grid, so no fixed constant covers it. Four attempts are recorded here: no process-dependent node sets, more Newton iterations, mid-spread constants, and constants moved toward the slow end. The item stays in `signoff/pending`.
+
+## Longer DAC units took the switches' headroom
+
+A DAC unit of 4.8/20 instead of 4.8/15 (area for matching at code 1) put the DAC switches at -12 mV of V_DS - V_dsat at code 63, ss_cold, x_i = -0.8 (headroom bench), from +32 mV.
+
+Cause: the unit's higher V_GS raises `dac_bias` and with it the switches' source level `yr`, while the pin stays where the gain core puts it.
+
+Fix: the units stay 4.8/15. The I_A sigma at code 1 stays above 0.7 % (about 0.6 % from the single unit per half).
+
+## The sa_ref sink as a series stack of the new mirror
+
+With the bias mirrors changed to 4/40 stacks, the 0.25 uA sink under the sa_ref branch was first drawn as a 2/80 stack (four 2/20 in series). It carried about 12 % more than a quarter of the mirror's current, and vdd - sa rose to 0.308 V at tt, which cost the DAC switches 37 mV of headroom at ss_cold. A 4/80 stack at 0.5 uA with a wider dense diode moved vdd - sa to 0.24 V at tt and 0.27 V at ss_cold, because the V_SG difference no longer cancelled the resistor's drift.
+
+Fix: the sink is again a 2/4 device under its own 8/4 diode, fed with 1 uA from a PMOS copy on `pg`, so the branch runs exactly as before.

@@ -2,13 +2,36 @@
 
 ## Bias
 
-The bias block turns the 1 uA at `iref` into the block currents and the two reference voltages. Every current comes from one NMOS and one PMOS wide-swing cascode mirror. Each reference branch sets its own cascode gate by a resistor in the diode connection: `iref` drives the NMOS cascode gates, and 35 um of res_xhigh_po (about 0.2 V at 1 uA) drops it to `ng`, which drives the mirror gates. The mirror device then sits at the same V_DS as every output device, so the copies stay accurate with no extra bias branch. The PMOS side is the same circuit turned over, fed from an NMOS copy of `iref`.
+The bias block turns the 1 uA at `iref` into the block currents and the two reference voltages. Every current comes from one NMOS and one PMOS wide-swing cascode mirror. Each reference branch sets its own cascode gate by a resistor in the diode connection: `iref` drives the NMOS cascode gates, and 18 um of res_xhigh_po (about 0.1 V at 1 uA) drops it to `ng`, which drives the mirror gates. The mirror device then sits at the same V_DS as every output device, so the copies stay accurate with no extra bias branch. The PMOS side is the same circuit turned over, fed from an NMOS copy of `iref`, with 8 um of res_xhigh_po.
 
-The mirror devices are nfet W/L = 8/4 with 16/1 cascodes, and pfet W/L = 40/2 with 40/0.5 cascodes. The PMOS devices are wide because a narrow pfet at 1 uA needs 1.1 V of V_SG at ss_cold, which left the NMOS sink under the PMOS reference in triode (an early cut lost 6 % there).
+The NMOS mirror devices are stacks of two nfet 4/20 in series (one 4/40 device) under 16/1 cascodes. At 1 uA this is strong inversion (gm/I about 9 per volt on the top device, V_GS 0.83 V at tt), which is what makes them match: an 8/4 device in weak inversion has a gm/I of 20 per volt, and its 32 um2 gave 1.7 % between two copies. The lower device of each stack works in triode as part of the long channel. The PMOS devices are pfet 40/2 with 40/0.5 cascodes. The PMOS devices are wide because a narrow pfet at 1 uA needs 1.1 V of V_SG at ss_cold, which left the NMOS sink under the PMOS reference in triode (an early cut lost 6 % there).
+
+`dac_bias` has a PMOS reference of its own. A third stacked NMOS copy of `iref` feeds a pfet 160/8 diode (four 40/8 fingers) with its own cascode and 8 um resistor, and `dac_bias` is sourced by a 153.6/8 copy of it. W/L is the same as the other PMOS devices, so V_SG is too, and the 1280 um2 bring the pair to about 0.4 %. The pair has its own gate line, because its 22 pF would otherwise slow every PMOS output at start-up.
+
+The sa_ref branch's 0.25 uA sink (M10, 2/4) mirrors its own 8/4 diode, which a PMOS copy on `pg` feeds with 1 uA. A quarter-width stack of the new mirror carried 12 % too much (`doc/failures.md`).
 
 `sa_ref` is a 0.25 uA drop across 126 um of res_xhigh_po, followed by a PMOS level shift. A dense diode (W/L = 4/4) and a sparse follower (4/1), each in its own n-well tied to its source, add the difference of their V_SG. The resistor drop rises at ss_cold (+15 %) while the V_SG difference falls, so the two parts cancel over the corners. The drop does not depend on vdd. The 0.25 uA sink under the dense diode (M10) has no cascode, because its drain sits only 0.34 V above ground at ss_cold.
 
 `vocm` is a res_xhigh_po divider from vdd (400 um over 158 um, a ratio of 0.283) with 0.4 uA injected at the tap. The divider part moves with vdd and the injected part with the sheet resistance. At ss_cold the supply is low and the resistance high, and at ff_hot the reverse, so we sized the two parts to cancel.
+
+### Matching
+
+The gain is I_B/I_A, so what matters is the sigma of each current against its nominal, and of their ratio. Both chains start at the `ng` diode, whose error moves I_A and I_B together and drops out of the gain. The table gives each mirror's sigma, found from its gm/I at the tt operating point (channel at code 1) and the kit's threshold mismatch (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8), as sigma = gm/I x A_VT x sqrt(1/A_1 + 1/A_2). The kit's mismatch model has no other term. The stack's figure is an estimate, because gm/I of a stack is not one device's.
+
+| Mirror | Devices | gm/I (1/V) | Sigma (%) | Current |
+|---|---|---|---|---|
+| NMOS, `ng` to the DAC reference and to `cell_ibp` | 4/40 stacks | about 7 | about 0.26 | I_A, I_B |
+| PMOS, DAC reference to `dac_bias` | 160/8 and 153.6/8 | 17.5 | 0.41 | I_A |
+| DAC reference to one unit | 12 units to 1, 4.8/15 | 21.4 | 0.87 | I_A |
+| I_B source in the S_A regulator | Mbp, Mib, 80/16 | 15.9 | 0.37 | I_B |
+
+| Current | Code 1 | Code 8 | Code 63 |
+|---|---|---|---|
+| I_A (both halves, 2N units against the reference's 12) | 0.81 | 0.58 | 0.54 |
+| I_B | 0.45 | 0.45 | 0.45 |
+| I_B/I_A | 0.89 | 0.71 | 0.66 |
+
+I_A at code 1 stays above 0.7 % because one unit per half carries it. A 4.8/20 unit would bring it to about 0.66 %, but its higher V_GS lifts the DAC switches' source level and took their headroom at ss_cold (`doc/failures.md`). The gain's sigma is measured by the gain_mismatch bench (30 fixed-seed samples at tt), whose figures are in the datasheet.
 
 ### Start-up
 
@@ -76,7 +99,7 @@ While the pull-down is on, an input node sits where its diode from S_A carries a
 
 ## Results
 
-All figures are schematic with junction areas and no wire loads. The DAC benches feed `dac_bias` from an ideal 0.96 uA source, and the bias benches load `dac_bias` with the real DAC at code 63. Currents are judged against the current that actually enters `iref`, which is 0.84 % below 1 uA at 0.84 V because the bench source has 100 MOhm. This scales I_A and I_B alike.
+The bias tables below were run before the mirrors were resized for matching (stacked NMOS mirrors, the DAC's own PMOS reference, R1 at 18 um and R2 at 8 um) and were not run again since, so their bias figures (pin voltages, supply current, start-up times) describe the earlier sizes. The resized block is checked in the channel by the sign-off benches (headroom, start-up, gain, gain_mismatch). All figures are schematic with junction areas and no wire loads. The DAC benches feed `dac_bias` from an ideal 0.96 uA source, and the bias benches load `dac_bias` with the real DAC at code 63. Currents are judged against the current that actually enters `iref`, which is 0.84 % below 1 uA at 0.84 V because the bench source has 100 MOhm. This scales I_A and I_B alike.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|

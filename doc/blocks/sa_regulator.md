@@ -28,7 +28,7 @@ Every NMOS current source is a copy of one unit (W/L = 4/4, 0.25 uA), so the rat
 
 Mbp and Mib are identical, with their gates on `cell_ibp`. The series device Mcas sits between Mbp's drain `bd` and `cell_ibp`, and its gate `cg` comes from the diode Mcd, which hangs from `sa` and carries the bleed current. Mcd and Mcas have the same size and carry 1 uA each, so their V_SG are equal and `bd` sits at the level of `sa` (within 2.6 mV at every corner). Mbp then runs at vdd - sa, like Mib, and the mirror is exact at `sb` = `sa`. What remains is Mib's output conductance over the 30 mV that `sb` moves to either side of `sa`.
 
-The output conductance decides the length. With the first cut's 200/2 devices the I_B error reached -0.30 % at `sb` = `sa` + 50 mV (ff_hot), and L = 4 um brings it to -0.21 %. Longer devices, which fall into other bins of the kit's model, are worse again: L = 5, 8 and 12 um at W/L 50 gave -0.33, -0.53 and -0.53 % at the same point. These were runs of the DC bench's circuit with only Mbp and Mib changed (schematic, ff_hot). Mcd and Mcas each sit in their own n-well tied to their source (`sa` and `bd`).
+Matching decides the size (80/16, see below), and the output conductance was the reason for the first cuts' lengths. With the first cut's 200/2 devices the I_B error reached -0.30 % at `sb` = `sa` + 50 mV (ff_hot), and L = 4 um brings it to -0.21 %. Longer devices, which fall into other bins of the kit's model, are worse again: L = 5, 8 and 12 um at W/L 50 gave -0.33, -0.53 and -0.53 % at the same point. These were runs of the DC bench's circuit with only Mbp and Mib changed (schematic, ff_hot). Mcd and Mcas each sit in their own n-well tied to their source (`sa` and `bd`).
 
 ## Sizes
 
@@ -42,7 +42,9 @@ The output conductance decides the length. With the first cut's 200/2 devices th
 | Mbn, Mks, Mkr, Mbleed | 4/4 units: 4, 1, 1, 4 | 0.25 uA per unit |
 | Cc | MIM 30 x 30 | 1.8 pF, 69 degrees at code 1 with the diode load |
 | Mcd, Mcas | 10/1 | equal size at equal current, so `bd` sits at `sa` |
-| Mbp, Mib | 200/4, nf 8 | W/L 50 at 1 uA (20 nA per square), L = 4 for the least output conductance |
+| Mbp, Mib | 80/16, nf 4 | W/L 5 at 1 uA, moderate inversion (gm/I 15.9 per volt at tt). 1280 um2 each put the pair at 0.37 % |
+
+The I_B source's figures in the results table were run with the earlier 200/4 devices and were not run again. With 80/16 the pair's sigma is 0.37 % instead of 0.51 % (from gm/I at the tt operating point and the kit's 5.856 mV um), and I_B over the 1 uA on `cell_ibp` is checked in the channel by the headroom bench's current-ratio row.
 
 ## Testbenches
 
