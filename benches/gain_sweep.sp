@@ -3,6 +3,7 @@
 .include benches/fixture.spice
 .include benches/code.spice
 .include benches/channel.spice
+.include benches/core_start.spice
 .param code=1
 
 vsupply vdd_src 0 {vdd}

@@ -149,7 +149,7 @@ puts $deck "* torus-vga headroom"
 puts $deck ".include $env(SIGNOFF_HEADER)"
 puts $deck ".include $netlist"
 puts $deck ".include [file join $root spice torus_vga.spice]"
-foreach part {fixture code channel} {
+foreach part {fixture code channel core_start} {
     puts $deck ".include [file join $root benches $part.spice]"
 }
 # x_i is held at each input for 100 us and ramped between them in 100 us, because

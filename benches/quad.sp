@@ -4,6 +4,7 @@
 .include benches/fixture.spice
 .include benches/code.spice
 .include benches/channel.spice
+.include benches/core_start.spice
 .param code=63
 
 * the channel and a copy whose gain cell has the quad shorted, on one fixture

@@ -273,8 +273,8 @@ is not built yet, and the item stands in ``signoff/pending``.
      - degrades margin
      - The node sets are written from the rails that each node follows, with the
        middle of its spread over the kit's processes and the ranges of supply and
-       temperature as the constant, and the bench fixture starts the gain core's
-       gates at the code's own levels. Two points of the grid still step (see
+       temperature as the constant, and ``benches/core_start.spice`` starts the gain
+       core's gates at the code's own levels. Two points of the grid still step (see
        ``doc/design.md``).
      - ``make grid``: the gain bench at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V,
        -10, 27 and 70 C, with its stepping counted

@@ -45,7 +45,7 @@ The crossing of lvt against standard thresholds, on which the DAC's sink drain l
 
 ## Operating points over the whole range
 
-A chip team simulates the channel at its own corner, so the operating point has to come out of Newton at any process of the kit, supply and temperature. The node sets in `spice/torus_vga_nodeset.spice` are written from the rail each node follows, and the bench fixture starts the gain core's gates at the levels of the code in force. `make grid` runs the gain bench (codes 1, 8, 15, 16, 31, 32, 47, 48 and 63, each an operating point and an AC run) at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, and -10, 27 and 70 C, with typical resistors and capacitors, and counts the operating points that needed gmin or source stepping from the run's log (`signoff run benches/grid.toml`, extracted gain core, other leaves schematic, after the mirrors were resized for matching):
+A chip team simulates the channel at its own corner, so the operating point has to come out of Newton at any process of the kit, supply and temperature. The node sets in `spice/torus_vga_nodeset.spice` are written from the rail each node follows, and `benches/core_start.spice` starts the gain core's gates at the levels of the code in force. `make grid` runs the gain bench (codes 1, 8, 15, 16, 31, 32, 47, 48 and 63, each an operating point and an AC run) at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, and -10, 27 and 70 C, with typical resistors and capacitors, and counts the operating points that needed gmin or source stepping from the run's log (`signoff run benches/grid.toml`, extracted gain core, other leaves schematic, after the mirrors were resized for matching):
 
 | Points | Result |
 |---|---|

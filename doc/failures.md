@@ -253,7 +253,7 @@ At 20 of the 45 points of the process, supply and temperature grid, the gain ben
 
 Cause: each node set was a line in vdd through the working points of tt, ss_cold and ff_hot. Those corners move vdd, process and temperature together, so a line through them carries the process and temperature drift of a V_GS as a slope in vdd, and it lands up to 0.3 V off at a crossing. Newton then jumps nodes across the res_xhigh_po feedback resistors far enough to overflow the body expression. Dropping the process-dependent node sets made it worse (every point stepped), and more Newton iterations (itl1 = 2000) let the divergence run further.
 
-Fix, in part: each level is written from the rail it follows, with the middle of its spread as the constant (a PMOS diode's node at vdd less its V_SG, an NMOS diode's at its V_GS, a virtual ground at 0.283 vdd plus a fixed drop). The OTA's cascode bias `vcn`, which had no node set, and the bias block's internal nodes were added, and the bench fixture starts the gain core's gate and quad nodes at the levels of the code in force. With the mirrors resized for matching, ss_cold (resistors high) then stepped at every code, and the PMOS levels were moved 0.05 V toward the slow, cold end. The grid (`make grid`) now has 40 of 45 points with no stepping. All five others are at -10 C: sf at 1.62 and 1.8 V step, and ss, sf and fs at 1.98 V end in the overflow. Newton there is sensitive to a few tens of millivolts on the PMOS reference's cascode gate `pb` and the sa_ref branch's `ga` (starting those two at their solution is enough), while the PMOS V_SG itself spreads by 0.23 V over the grid, so no fixed constant covers it. Four attempts are recorded here: no process-dependent node sets, more Newton iterations, mid-spread constants, and constants moved toward the slow end. The item stays in `signoff/pending`.
+Fix, in part: each level is written from the rail it follows, with the middle of its spread as the constant (a PMOS diode's node at vdd less its V_SG, an NMOS diode's at its V_GS, a virtual ground at 0.283 vdd plus a fixed drop). The OTA's cascode bias `vcn`, which had no node set, and the bias block's internal nodes were added, and `benches/core_start.spice` starts the gain core's gate and quad nodes at the levels of the code in force (every channel bench but the step bench, whose code moves). With the mirrors resized for matching, ss_cold (resistors high) then stepped at every code, and the PMOS levels were moved 0.05 V toward the slow, cold end. The grid (`make grid`) now has 40 of 45 points with no stepping. All five others are at -10 C: sf at 1.62 and 1.8 V step, and ss, sf and fs at 1.98 V end in the overflow. Newton there is sensitive to a few tens of millivolts on the PMOS reference's cascode gate `pb` and the sa_ref branch's `ga` (starting those two at their solution is enough), while the PMOS V_SG itself spreads by 0.23 V over the grid, so no fixed constant covers it. Four attempts are recorded here: no process-dependent node sets, more Newton iterations, mid-spread constants, and constants moved toward the slow end. The item stays in `signoff/pending`.
 
 ## Longer DAC units took the switches' headroom
 
@@ -268,3 +268,9 @@ Fix: the units stay 4.8/15. The I_A sigma at code 1 stays above 0.7 % (about 0.6
 With the bias mirrors changed to 4/40 stacks, the 0.25 uA sink under the sa_ref branch was first drawn as a 2/80 stack (four 2/20 in series). It carried about 12 % more than a quarter of the mirror's current, and vdd - sa rose to 0.308 V at tt, which cost the DAC switches 37 mV of headroom at ss_cold. A 4/80 stack at 0.5 uA with a wider dense diode moved vdd - sa to 0.24 V at tt and 0.27 V at ss_cold, because the V_SG difference no longer cancelled the resistor's drift.
 
 Fix: the sink is again a 2/4 device under its own 8/4 diode, fed with 1 uA from a PMOS copy on `pg`, so the branch runs exactly as before.
+
+## The gain core's starting levels in the step bench
+
+With the code-level starting levels of the gain core in the channel benches' shared file, the step bench at ss_cold ended in the res_xhigh_po overflow at its first operating point (the other benches passed). The bench starts at code 1 like the levels assume, and without them its operating point converged with no stepping.
+
+Fix: the levels are in `benches/core_start.spice`, which every channel bench but the step bench includes.
