@@ -274,15 +274,17 @@ is not built yet, and the item stands in ``signoff/pending``.
      - The node sets are written from the rails that each node follows, with the
        middle of its spread over the kit's processes and the ranges of supply and
        temperature as the constant, and ``benches/core_start.spice`` starts the gain
-       core's gates at the code's own levels. Two points of the grid still step (see
-       ``doc/design.md``).
+       core's gates at the code's own levels. Five cold points of the grid still step
+       (``doc/design.md``, ``signoff/pending``).
      - ``make grid``: the gain bench at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V,
        -10, 27 and 70 C, with its stepping counted
    * - R31
      - The peak error at ss, 1.98 V, -10 C was five times that at ss_cold on
        revision 3 (0.53 % against 0.11 %).
      - degrades margin
-     - Revision 4's figure at that crossing is in ``doc/design.md``.
+     - Open. Revision 4 gives 0.64 % there against 0.17 % at ss_cold, and 0.38 % with
+       the quad shorted, so the quad over-corrects. The likely cause, the large quad
+       devices' DIBL at the higher supply, was not tested (``doc/blocks/gain_core.md``).
      - ``make crossings``, linearity and quad benches
    * - R32
      - The bias block's cascode XM7 had 16.4 mV of V_DS - V_dsat at ss_cold.

@@ -26,22 +26,27 @@ The step bench (`benches/step.sp`) steps the code from 1 to 63 and back, and fro
 
 ## Crossings
 
-`make crossings` runs the channel's short benches (gain, linearity, bandwidth, stability, start-up, headroom) on the same netlists at four crossings of the specification's ranges, with the locked rows' limits copied into `benches/crossings.toml`. Every row was met in its run (`signoff run benches/crossings.toml`, extracted gain core, other leaves schematic):
+`make crossings` runs the channel's short benches, the gain sweep over every code and the quad bench on the same netlists at four crossings of the specification's ranges, with the locked rows' limits copied into `benches/crossings.toml`. The table is from one run on revision 4 after the bias mirrors were resized (`signoff run benches/crossings.toml`, extracted gain core, other leaves schematic). Its stability bench failed on a starting-level file that the flat-wired stability bench could not read, and its rows come from `signoff sim benches/crossings.toml stability` on the same netlists after the fix.
 
 | Row | ss, 1.98 V, -10 C, R and C high | ff, 1.62 V, 70 C, R and C low | ss, 1.62 V, -10 C, R and C low | ff, 1.98 V, 70 C, R and C high |
 |---|---|---|---|---|
-| Gain, code 1 | 0.983 | 1.004 | 0.990 | 1.002 |
-| Gain, code 8 | 0.993 | 1.012 | 0.995 | 1.012 |
-| Gain, code 63 | 0.991 | 1.001 | 1.000 | 0.998 |
-| Peak error, code 63 (% FS) | 0.53 | 0.14 | 0.15 | 0.10 |
-| Code-1 bandwidth (kHz) | 77.5 | 70.8 | 78.5 | 70.0 |
-| Differential phase margin (deg) | 93 | 70 | 73 | 95 |
-| Common-mode phase margin (deg) | 82 | 81 | 76 | 87 |
-| Start-up (us) | 25.6 | 23.6 | 28.9 | 26.8 |
-| Smallest headroom (mV) | 75.9 | 84.6 | 63.3 | 95.3 |
-| I_B/I_A against nominal (%) | 0.10 | 0.05 | 0.14 | 0.13 |
+| Gain, code 1 | 0.986 | 0.991 | 0.994 | 0.987 |
+| Gain, code 8 | 0.995 | 0.996 | 0.998 | 0.995 |
+| Gain, code 63 | 0.990 | 1.013 | 1.003 | 1.006 |
+| Gain, worst of codes 1 to 63 | 0.986 (code 1) | 1.013 (code 63) | 0.994 (code 1) | 0.987 (code 1) |
+| Smallest and largest step over nominal | 0.983, 1.482 | 0.939, 1.000 | 0.948, 1.000 | 0.941, 1.248 |
+| Peak error, code 63 (% FS) | 0.64 | 0.90 | 0.12 | 0.71 |
+| Peak error with the quad shorted (% FS) | 0.38 | not measured | 0.59 | 3.95 |
+| Code-1 bandwidth (kHz) | 71.5 | 64.7 | 72.4 | 64.0 |
+| Differential phase margin (deg) | 81.4 | 68.4 | ngspice overflow | 94.3 |
+| Common-mode phase margin (deg) | 82.0 | 80.9 | ngspice overflow | 87.0 |
+| Start-up (us) | 29.4 | 30.9 | 35.0 | 30.4 |
+| Smallest headroom (mV) | 75.9 | 70.7 | 63.2 | 95.3 |
+| I_B/I_A against nominal (%) | 0.19 | 0.24 | 0.43 | 0.19 |
 
-The crossing of lvt against standard thresholds, on which the DAC's sink drain level depends, is not a corner of the kit's models and was not run.
+Every row holds its limit where it was measured. The quad bench at ff, 1.62 V, 70 C ended in the res_xhigh_po overflow at its first operating point in that run (before its shorted copy got starting levels), and the stability bench at ss, 1.62 V, -10 C with low passives ended in the same overflow. Both are in the operating-point item of `signoff/pending`. The gain sweep at ss, 1.98 V, -10 C needed source stepping at every code (126 operating points) but finished.
+
+At ss, 1.98 V, -10 C the peak error is 0.64 % against 0.17 % at ss_cold (R31), and the quad makes it worse there: 0.38 % with the quad shorted. The quad's correction is set by sizes, while the error it corrects is small at slow, cold devices. What moves between ss_cold and this crossing is the supply, with the gate nodes tied to S_A = vdd - 0.29 V and the quad's drain node `small` held near 0.63 V above vss, so the quad devices see about 0.36 V more V_DS at 1.98 V. The likely cause is the large devices' DIBL at L = 2.84 um, which raises their current against the small devices' and so the correction. This was not tested by a run. Revision 4's placement does not hold the error at this crossing, though it stays well inside the 1.5 % limit. The crossing of lvt against standard thresholds, on which the DAC's sink drain level depends, is not a corner of the kit's models and was not run.
 
 ## Operating points over the whole range
 

@@ -139,3 +139,7 @@ The loop devices' output conductance is small against their gm, so their V_SD sw
 | Msmall | 0.00074 |
 | Mlarge | 0.00148 |
 | Moutput | 0.00100 |
+
+## The crossing at ss, 1.98 V, -10 C
+
+On revision 3 the peak error at code 63 at ss, 1.98 V, -10 C was 0.53 %, five times the 0.11 % at ss_cold. Revision 4 gives 0.64 % there against 0.17 % at ss_cold, and 0.38 % with the quad shorted, so the quad over-corrects at that crossing (`make crossings`, extracted core, after the bias mirrors were resized). The supply is what differs from ss_cold. The quad's gates follow S_A while its drain node `small` stays near 0.63 V above vss, so its devices see about 0.36 V more V_DS, and the large devices at L = 2.84 um are the ones with the stronger DIBL. That is the likely cause, and it was not tested by a run. The placement of revision 4 does not hold this crossing's error, which stays inside the 1.5 % limit. `doc/design.md` has the table.
