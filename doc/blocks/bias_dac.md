@@ -6,7 +6,7 @@ The bias block turns the 1 uA at `iref` into the block currents and the two refe
 
 The NMOS mirror devices are stacks of two nfet 4/20 in series (one 4/40 device) under 16/1 cascodes. At 1 uA this is strong inversion (gm/I about 9 per volt on the top device, V_GS 0.83 V at tt), which is what makes them match: an 8/4 device in weak inversion has a gm/I of 20 per volt, and its 32 um2 gave 1.7 % between two copies. The lower device of each stack works in triode as part of the long channel. The PMOS devices are pfet 40/2 with 40/0.5 cascodes. The PMOS devices are wide because a narrow pfet at 1 uA needs 1.1 V of V_SG at ss_cold, which left the NMOS sink under the PMOS reference in triode (an early cut lost 6 % there).
 
-`dac_bias` has a PMOS reference of its own. A third stacked NMOS copy of `iref` feeds a pfet 160/8 diode (four 40/8 fingers) with its own cascode and 8 um resistor, and `dac_bias` is sourced by a 153.6/8 copy of it. W/L is the same as the other PMOS devices, so V_SG is too, and the 1280 um2 bring the pair to about 0.4 %. The pair has its own gate line, because its 22 pF would otherwise slow every PMOS output at start-up.
+`dac_bias` has a PMOS reference of its own. A third stacked NMOS copy of `iref` feeds a pfet 160/8 diode (four 40/8 fingers) with its own cascode and 8 um resistor, and `dac_bias` is sourced by a 153.6/8 copy of it. W/L is the same as the other PMOS devices, so V_SG is too, and the 1280 um2 bring the pair to about 0.4 %. The pair has its own gate line, because its gate capacitance (about 22 pF, estimated from the area) would otherwise slow every PMOS output at start-up.
 
 The sa_ref branch's 0.25 uA sink (M10, 2/4) mirrors its own 8/4 diode, which a PMOS copy on `pg` feeds with 1 uA. A quarter-width stack of the new mirror carried 12 % too much (`doc/failures.md`).
 
@@ -48,7 +48,7 @@ After start-up only M24's 30 nA flows through the detector, and `start` is held 
 | Port | Direction | Carries |
 |---|---|---|
 | vdd, vss | supply | |
-| iref | in | 1 uA reference, pin at 0.84 V (tt) |
+| iref | in | 1 uA reference, pin at 0.96 V (tt) |
 | dac_bias | out | sources 0.96 uA into the DAC reference (12 units of 80 nA), pin at 0.58 V (tt) |
 | sa_ref | out | vdd - 0.29 V, gate load only |
 | vocm | out | 0.85 V, gate load only |
