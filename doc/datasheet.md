@@ -82,13 +82,13 @@ The offset stretch row is met (0.434 % against 0.5 %), and the own row offset_si
 
 The gain over I_B/I_A stays within 1.5 % of 1 at every code from 1 to 63 at every corner, the farthest being 0.985 at ff_hot (rows gain_every_code, gain_step_min and gain_step_max, bench gain_sweep). The largest step is 1.34 times its nominal, from code 47 to 48 at tt, where the quad range starts.
 
-The curves below are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`) with the extracted revision-4 core, made before the bias mirrors were resized for matching and not run again since. The figures in the text are the sign-off run's where they say so.
+The curves below are from the run datasheet (`make datasheet-runs`, `benches/datasheet.toml`) with the extracted revision-4 core and the bias mirrors resized for matching, on the same netlists as sign-off.
 
 ## Linearity
 
 ![x_o - x_i against x_i at code 63](plots/linearity_code63.png)
 
-The error at code 63 with the quad stays within 0.62 % of full scale at every corner (0.14, 0.17 and 0.61 % at tt, ss_cold and ff_hot, sign-off run). With the quad shorted, the same channel reaches 1.67 % at tt, 0.59 % at ss_cold and 3.92 % at ff_hot (quad bench). The curve shows the earlier run, with 0.22, 0.11 and 0.50 %.
+The error at code 63 with the quad stays within 0.62 % of full scale at every corner (0.14, 0.17 and 0.61 % at tt, ss_cold and ff_hot, sign-off run). With the quad shorted, the same channel reaches 1.67 % at tt, 0.59 % at ss_cold and 3.92 % at ff_hot (quad bench).
 
 ## Gain against the code
 
@@ -120,7 +120,7 @@ Code 1 is the slowest code, because the input nodes carry the receiver's 1 pF an
 
 ![offset histogram at code 63](plots/offset_code63.png)
 
-Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a sigma of 0.434 % of full scale (sign-off run, after the bias mirrors were resized, which also changed the order of the samples' draws). Before the resizing, the run datasheet gave a mean of 0.003 % and a sigma of 0.36 %, with samples from -0.69 % to 0.82 %, and the offset curve below is that run's. At code 1, where only input group B0 runs, the sigma is 1.16 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC. The budget by contributor is in `doc/blocks/gain_core.md`.
+Over the 30 fixed-seed mismatch samples at tt, the output offset at code 63 has a sigma of 0.434 % of full scale and a mean of -0.051 %, with samples from -0.82 % to 0.80 % (run datasheet, the same seeds as sign-off). Before the bias mirrors were resized, which also changed the order of the samples' draws, the sigma was 0.36 %. At code 1, where only input group B0 runs, the sigma is 1.16 % (sign-off run). The channel has no trim, so a system that needs a smaller offset must remove it after the ADC. The budget by contributor is in `doc/blocks/gain_core.md`.
 
 ## Overload
 
