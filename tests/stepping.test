@@ -6,9 +6,9 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set post [file join $here .. measure post.tcl]
 
+# the run folder goes to the script alone, so later test files see the environment unchanged
 proc stepping {case} {
-    set ::env(SIGNOFF_DIR) [file join $::here cases stepping $case]
-    return [exec tclsh $::post stepping]
+    return [exec env SIGNOFF_DIR=[file join $::here cases stepping $case] tclsh $::post stepping]
 }
 
 test stepping-none {a log with no stepping counts 0} -body {
