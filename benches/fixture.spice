@@ -14,9 +14,17 @@
 rsupply vdd_src vdd 1
 
 * 1 uA reference, which follows the supply up at power-on, 100 MOhm and 1 pF source
-biref 0 iref i=1u*min(1, max(0, v(vdd_src)/{vdd}))
+* The source reaches its full current at 90 % of the supply, so that at the operating
+* point it sits on its flat part and carries none of the supply's ripple in AC.
+biref 0 iref i=1u*min(1, max(0, v(vdd_src)/{0.9*vdd}))
 rref iref 0 100meg
 cref iref 0 1p
+
+* power-down pin from logic through 1 kOhm, low unless the deck drives pd_ctl
+bpd pd_drv 0 v=v(vdd_src)*v(pd_ctl)
+rpd_ctl pd_ctl 0 1g
+rpd pd_drv pd 1k
+cpd pd 0 10f
 
 * receiver model: x_i I_A/2 sunk from in_p and returned at in_n, 1 GOhm and 1 pF a side
 brx_p in_p 0 i={ia/2}*v(xi_ctl)

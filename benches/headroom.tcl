@@ -22,6 +22,10 @@ set triode {
     xdut.xcore.*:qen_b  "gain core switches, which conduct in triode"
     xdut.xcore.*:qen    "gain core switches, which conduct in triode"
     xdut.xcore.*:en?    "gain core switches, which conduct in triode"
+    xdut.*:pd           "power-down switches and inverters, logic"
+    xdut.*:pd_b         "power-down switches, which conduct in triode"
+    xdut.*:sleep        "power-down switches, logic"
+    xdut.xdac.*:awake   "enable decode, logic"
 }
 switch -- [lindex $argv 0] {
     channel {

@@ -8,7 +8,7 @@
 .param code=63
 
 * the channel and a copy whose gain cell has the quad shorted, on one fixture
-xshorted vdd 0 iref_s s_in_p s_in_n d0 d1 d2 d3 d4 d5 s_out_p s_out_n torus_vga_shorted
+xshorted vdd 0 iref_s pd s_in_p s_in_n d0 d1 d2 d3 d4 d5 s_out_p s_out_n torus_vga_shorted
 
 vsupply vdd_src 0 {vdd}
 
@@ -17,7 +17,7 @@ vsupply vdd_src 0 {vdd}
 vxi xi_ctl 0 dc 0 pwl(0 0 2m 0.8 6m -0.8 8m 0)
 
 * second reference and receiver for the copy
-biref_s 0 iref_s i=1u*min(1, max(0, v(vdd_src)/{vdd}))
+biref_s 0 iref_s i=1u*min(1, max(0, v(vdd_src)/{0.9*vdd}))
 rref_s iref_s 0 100meg
 cref_s iref_s 0 1p
 brx_sp s_in_p 0 i={ia/2}*v(xi_ctl)

@@ -4,11 +4,11 @@
 .param code=63
 
 * the top level, opened at the OTA inputs, its common-mode sense and the regulator's sense
-xbias vdd 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
-xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b dac
+xbias vdd 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start pd sleep bias
+xdac vdd 0 d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b sleep dac
 xcore vdd 0 in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b gain_core
-xreg vdd 0 sa sa_forward sa_ref sb cell_ibp cell_ibn sa_regulator
-xota vdd 0 i_p_forward i_n_forward out_p out_n cm_p_forward cm_n_forward vocm ota_ibp ota_ibn ota
+xreg vdd 0 sa sa_forward sa_ref sb cell_ibp cell_ibn sleep start sa_regulator
+xota vdd 0 i_p_forward i_n_forward out_p out_n cm_p_forward cm_n_forward vocm ota_ibp ota_ibn sleep ota
 xrfbp i_p out_n 0 rfb
 xrfbn i_n out_p 0 rfb
 
@@ -33,6 +33,7 @@ cw_en4 en4 0 20f
 cw_en5 en5 0 20f
 cw_qen qen 0 20f
 cw_qen_b qen_b 0 20f
+cw_sleep sleep 0 60f
 
 * the top level's starting voltages, on the same node names
 .include spice/torus_vga_nodeset.spice

@@ -1,13 +1,13 @@
 * torus-vga top level
 
-.subckt torus_vga vdd vss iref in_p in_n d0 d1 d2 d3 d4 d5 out_p out_n
+.subckt torus_vga vdd vss iref pd in_p in_n d0 d1 d2 d3 d4 d5 out_p out_n
 
 * leaves
-xbias vdd vss iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
-xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b dac
+xbias vdd vss iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start pd sleep bias
+xdac vdd vss d0 d1 d2 d3 d4 d5 dac_bias start in_p in_n en0 en1 en2 en3 en4 en5 qen qen_b sleep dac
 xcore vdd vss in_p in_n i_p i_n sa sb en0 en1 en2 en3 en4 en5 qen qen_b gain_core
-xreg vdd vss sa sa sa_ref sb cell_ibp cell_ibn sa_regulator
-xota vdd vss i_p i_n out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
+xreg vdd vss sa sa sa_ref sb cell_ibp cell_ibn sleep start sa_regulator
+xota vdd vss i_p i_n out_p out_n out_p out_n vocm ota_ibp ota_ibn sleep ota
 xrfbp i_p out_n vss rfb
 xrfbn i_n out_p vss rfb
 
@@ -34,6 +34,7 @@ cw_en4 en4 vss 20f
 cw_en5 en5 vss 20f
 cw_qen qen vss 20f
 cw_qen_b qen_b vss 20f
+cw_sleep sleep vss 60f
 
 * starting voltages
 .include spice/torus_vga_nodeset.spice

@@ -31,6 +31,11 @@
 * start-up detector and timer, settled
 .nodeset v(start)=0 v(xbias.dac_start)=0.008 v(xbias.start_ramp)={vdd}
 
+* awake: power-down logic and the switches it drives
+.nodeset v(sleep)=0 v(xbias.pd_b)={vdd} v(xbias.cascode_gate)=0.959 v(xbias.vocm_foot)=0
++ v(xbias.start_top)={vdd} v(xdac.awake)={vdd} v(xdac.qen_stack2)=0 v(xreg.pd_b)={vdd}
++ v(xreg.boost)=0 v(xreg.ibboost)=0
+
 * DAC reference
 .nodeset v(xdac.nd)=0.543 v(xdac.yr)=0.143
 

@@ -15,6 +15,8 @@ C {iopin.sym} -400 -320 0 0 {name=p8 lab=cell_ibn}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=ota_ibp}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=ota_ibn}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=start}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=pd}
+C {iopin.sym} -400 -120 0 0 {name=p13 lab=sleep}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -500 0 0 {name=R1
 W=0.35
 L=18
@@ -77,7 +79,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -20 0 0 {name=l12 lab=iref}
+C {lab_pin.sym} -20 -20 0 0 {name=l12 lab=cascode_gate}
 C {lab_pin.sym} 20 -20 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 -50 0 0 {name=l14 lab=cell_ibp}
 C {lab_pin.sym} 20 10 0 0 {name=l15 lab=nx1}
@@ -114,7 +116,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 300 0 0 {name=l20 lab=iref}
+C {lab_pin.sym} -20 300 0 0 {name=l20 lab=cascode_gate}
 C {lab_pin.sym} 20 300 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 270 0 0 {name=l22 lab=ota_ibp}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=nx2}
@@ -151,7 +153,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 620 0 0 {name=l28 lab=iref}
+C {lab_pin.sym} -20 620 0 0 {name=l28 lab=cascode_gate}
 C {lab_pin.sym} 20 620 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 20 590 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 20 650 0 0 {name=l31 lab=nx3}
@@ -530,7 +532,7 @@ model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2100 110 0 0 {name=l113 lab=vocm}
-C {lab_pin.sym} 2100 170 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 2100 170 0 0 {name=l114 lab=vocm_foot}
 C {lab_pin.sym} 2080 140 0 0 {name=l115 lab=vss}
 T {divider bottom} 2140 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -500 0 0 {name=M27
@@ -596,9 +598,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 -20 0 0 {name=l126 lab=start_ramp}
 C {lab_pin.sym} 2540 -20 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 2540 -50 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 2540 -50 0 0 {name=l128 lab=start_top}
 C {lab_pin.sym} 2540 10 0 0 {name=l129 lab=start}
-T {start follows vdd from the ramp on} 2580 -30 0 0 0.2 0.2 {}
+T {start follows vdd from the ramp on, and stays low in power-down} 2580 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 140 0 0 {name=M30
 W=0.42
 L=0.15
@@ -705,7 +707,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 -500 0 0 {name=l228 lab=iref}
+C {lab_pin.sym} 3380 -500 0 0 {name=l228 lab=cascode_gate}
 C {lab_pin.sym} 3420 -500 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 3420 -530 0 0 {name=l230 lab=dac_cascode}
 C {lab_pin.sym} 3420 -470 0 0 {name=l231 lab=dac_sink}
@@ -832,3 +834,225 @@ C {lab_pin.sym} 3020 -340 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 3020 -370 0 0 {name=l195 lab=sink_gate}
 C {lab_pin.sym} 3020 -310 0 0 {name=l196 lab=vss}
 T {sa_ref sink diode, 8/4 like the old mirror, so M10 copies 1/4 of it} 3060 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -500 0 0 {name=M45
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -500 0 0 {name=l300 lab=pd}
+C {lab_pin.sym} 4220 -530 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 4220 -500 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 4220 -470 0 0 {name=l303 lab=pd_b}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -340 0 0 {name=M46
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -340 0 0 {name=l304 lab=pd}
+C {lab_pin.sym} 4220 -370 0 0 {name=l305 lab=pd_b}
+C {lab_pin.sym} 4220 -340 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 4220 -310 0 0 {name=l307 lab=vss}
+T {power-down input buffer: pd_b, then sleep for the other blocks, so that every switch of the channel follows one threshold} 4260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -500 0 0 {name=M47
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -500 0 0 {name=l308 lab=pd_b}
+C {lab_pin.sym} 4620 -530 0 0 {name=l309 lab=iref}
+C {lab_pin.sym} 4620 -500 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 4620 -470 0 0 {name=l311 lab=cascode_gate}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -340 0 0 {name=M48
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -340 0 0 {name=l312 lab=sleep}
+C {lab_pin.sym} 4620 -370 0 0 {name=l313 lab=iref}
+C {lab_pin.sym} 4620 -340 0 0 {name=l314 lab=vdd}
+C {lab_pin.sym} 4620 -310 0 0 {name=l315 lab=cascode_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -180 0 0 {name=M49
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -180 0 0 {name=l316 lab=sleep}
+C {lab_pin.sym} 4620 -210 0 0 {name=l317 lab=cascode_gate}
+C {lab_pin.sym} 4620 -180 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 4620 -150 0 0 {name=l319 lab=vss}
+T {Power-down cuts every NMOS branch at its cascode gate. ng and iref stay live, so the reference keeps its current, and the gate line carries no DC current through the switch.} 4660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -500 0 0 {name=M50
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 -500 0 0 {name=l320 lab=pd_b}
+C {lab_pin.sym} 5020 -530 0 0 {name=l321 lab=vocm_foot}
+C {lab_pin.sym} 5020 -500 0 0 {name=l322 lab=vss}
+C {lab_pin.sym} 5020 -470 0 0 {name=l323 lab=vss}
+T {vocm divider foot, 2 kOhm against 0.9 MOhm} 5060 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -500 0 0 {name=M51
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -500 0 0 {name=l324 lab=sleep}
+C {lab_pin.sym} 5420 -530 0 0 {name=l325 lab=start_ramp}
+C {lab_pin.sym} 5420 -500 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 5420 -470 0 0 {name=l327 lab=vss}
+T {timer reset, so it counts from the pd edge} 5460 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -340 0 0 {name=M52
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -340 0 0 {name=l328 lab=sleep}
+C {lab_pin.sym} 5420 -370 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 5420 -340 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 5420 -310 0 0 {name=l331 lab=start_top}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -180 0 0 {name=M53
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -180 0 0 {name=l332 lab=sleep}
+C {lab_pin.sym} 5420 -210 0 0 {name=l333 lab=start}
+C {lab_pin.sym} 5420 -180 0 0 {name=l334 lab=vss}
+C {lab_pin.sym} 5420 -150 0 0 {name=l335 lab=vss}
+T {start is NOR of start_ramp and pd} 5460 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -500 0 0 {name=M54
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5780 -500 0 0 {name=l336 lab=sleep}
+C {lab_pin.sym} 5820 -530 0 0 {name=l337 lab=dac_start}
+C {lab_pin.sym} 5820 -500 0 0 {name=l338 lab=vss}
+C {lab_pin.sym} 5820 -470 0 0 {name=l339 lab=vss}
+T {detector held low, so M26 stays off} 5860 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -180 0 0 {name=M55
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -180 0 0 {name=l350 lab=pd_b}
+C {lab_pin.sym} 4220 -210 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 4220 -180 0 0 {name=l352 lab=vdd}
+C {lab_pin.sym} 4220 -150 0 0 {name=l353 lab=sleep}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -20 0 0 {name=M56
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -20 0 0 {name=l354 lab=pd_b}
+C {lab_pin.sym} 4220 -50 0 0 {name=l355 lab=sleep}
+C {lab_pin.sym} 4220 -20 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 4220 10 0 0 {name=l357 lab=vss}

@@ -24,6 +24,7 @@ C {iopin.sym} -600 -260 0 0 {name=p17 lab=en4}
 C {iopin.sym} -600 -220 0 0 {name=p18 lab=en5}
 C {iopin.sym} -600 -180 0 0 {name=p19 lab=qen}
 C {iopin.sym} -600 -140 0 0 {name=p20 lab=qen_b}
+C {iopin.sym} -600 -100 0 0 {name=p21 lab=pd}
 T {bit inverters, one unit per bit} 0 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -960 0 0 {name=MBITP[5:0]
 W=1
@@ -136,7 +137,7 @@ C {lab_pin.sym} 660 -800 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 660 -830 0 0 {name=l23 lab=off5,off4,off3,off2,off1,off0}
 C {lab_pin.sym} 660 -770 0 0 {name=l24 lab=vss}
 T {gain core enables, 60 fF loads} 960 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -960 0 0 {name=MQENBP[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 960 -960 0 0 {name=MQENBP[2:0]
 W=1
 L=0.15
 nf=1
@@ -150,12 +151,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -960 0 0 {name=l180 lab=d5,d4}
+C {lab_pin.sym} 940 -960 0 0 {name=l180 lab=d5,d4,awake}
 C {lab_pin.sym} 980 -960 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 980 -990 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 980 -930 0 0 {name=l183 lab=qen_b}
-T {qen_b = not (d5 and d4), minimum NAND} 1020 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -800 0 0 {name=MQENBN[1:0]
+T {qen_b = not (d5 and d4 and awake), minimum NAND. Power-down holds the quad off, because its tails from vdd would copy the current that the receiver drives through the input devices} 1020 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -800 0 0 {name=MQENBN[2:0]
 W=0.42
 L=0.15
 nf=1
@@ -169,10 +170,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -800 0 0 {name=l184 lab=d5,d4}
+C {lab_pin.sym} 940 -800 0 0 {name=l184 lab=d5,d4,awake}
 C {lab_pin.sym} 980 -800 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 980 -830 0 0 {name=l186 lab=qen_b,qen_stack}
-C {lab_pin.sym} 980 -770 0 0 {name=l187 lab=qen_stack,vss}
+C {lab_pin.sym} 980 -830 0 0 {name=l186 lab=qen_b,qen_stack,qen_stack2}
+C {lab_pin.sym} 980 -770 0 0 {name=l187 lab=qen_stack,qen_stack2,vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -960 0 0 {name=MQENP
 W=1
 L=0.15
@@ -1046,3 +1047,59 @@ C {lab_pin.sym} 4180 -80 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 4180 -110 0 0 {name=l222 lab=dac_bias}
 C {lab_pin.sym} 4180 -50 0 0 {name=l223 lab=nd}
 T {shorts R1 while starting, so the detector on dac_bias sees nd} 4220 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -400 0 0 {name=MSLEEP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -400 0 0 {name=l300 lab=pd}
+C {lab_pin.sym} 4620 -430 0 0 {name=l301 lab=dac_bias}
+C {lab_pin.sym} 4620 -400 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 4620 -370 0 0 {name=l303 lab=vss}
+T {power-down: dac_bias to vss, nd follows through R1} 4660 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -900 0 0 {name=MAWAKEP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -900 0 0 {name=l310 lab=pd}
+C {lab_pin.sym} 4620 -930 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 4620 -900 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 4620 -870 0 0 {name=l313 lab=awake}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -740 0 0 {name=MAWAKEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -740 0 0 {name=l314 lab=pd}
+C {lab_pin.sym} 4620 -770 0 0 {name=l315 lab=awake}
+C {lab_pin.sym} 4620 -740 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 4620 -710 0 0 {name=l317 lab=vss}
+T {power-down inverter} 4660 -820 0 0 0.2 0.2 {}

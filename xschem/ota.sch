@@ -15,6 +15,7 @@ C {iopin.sym} -400 -320 0 0 {name=p8 lab=cm_n}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vocm}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=ota_ibp}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=ota_ibn}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=pd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPB0
 W=32
 L=1
@@ -866,3 +867,78 @@ C {lab_pin.sym} 3480 300 0 0 {name=l227 lab=kick}
 C {lab_pin.sym} 3520 300 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 3520 270 0 0 {name=l229 lab=x1n}
 C {lab_pin.sym} 3520 330 0 0 {name=l230 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -500 0 0 {name=MOFFP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3880 -500 0 0 {name=l300 lab=pd}
+C {lab_pin.sym} 3920 -530 0 0 {name=l301 lab=out_p}
+C {lab_pin.sym} 3920 -500 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 3920 -470 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -340 0 0 {name=MOFFN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3880 -340 0 0 {name=l304 lab=pd}
+C {lab_pin.sym} 3920 -370 0 0 {name=l305 lab=out_n}
+C {lab_pin.sym} 3920 -340 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 3920 -310 0 0 {name=l307 lab=vss}
+T {outputs to vss in power-down} 3960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -500 0 0 {name=MTAILOFF
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 -500 0 0 {name=l308 lab=pd}
+C {lab_pin.sym} 4320 -530 0 0 {name=l309 lab=vbt}
+C {lab_pin.sym} 4320 -500 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 4320 -470 0 0 {name=l311 lab=vss}
+T {tail off} 4360 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -340 0 0 {name=MKICKOFF
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 -340 0 0 {name=l312 lab=pd}
+C {lab_pin.sym} 4320 -370 0 0 {name=l313 lab=kick}
+C {lab_pin.sym} 4320 -340 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 4320 -310 0 0 {name=l315 lab=vss}
+T {Holds kick low. With the outputs at vss the start-up detector would let kick rise and turn M6P and M6N fully on.} 4360 -350 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {iopin.sym} -400 -440 0 0 {name=p5 lab=sa_ref}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=sb}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=cell_ibp}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=cell_ibn}
+C {iopin.sym} -400 -280 0 0 {name=p9 lab=pd}
+C {iopin.sym} -400 -240 0 0 {name=p10 lab=start}
 T {S_A regulator} 320 -480 0 0 0.4 0.4 {}
 T {I_B source} 1920 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbn[3:0]
@@ -322,3 +324,152 @@ C {lab_pin.sym} 2580 -330 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 2580 -300 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2580 -270 0 1 {name=l66 lab=sb}
 T {I_B tail: W/L 5 in moderate inversion, 1280 um2 for matching} 2500 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -500 0 0 {name=Minvp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -500 0 0 {name=l300 lab=pd}
+C {lab_pin.sym} 3020 -530 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 3020 -500 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 3020 -470 0 0 {name=l303 lab=pd_b}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -340 0 0 {name=Minvn
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -340 0 0 {name=l304 lab=pd}
+C {lab_pin.sym} 3020 -370 0 0 {name=l305 lab=pd_b}
+C {lab_pin.sym} 3020 -340 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 3020 -310 0 0 {name=l307 lab=vss}
+T {power-down inverter} 3060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -500 0 0 {name=Mpassoff
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -500 0 0 {name=l308 lab=pd_b}
+C {lab_pin.sym} 3420 -530 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 3420 -500 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 3420 -470 0 0 {name=l311 lab=x}
+T {pass device off} 3460 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -180 0 0 {name=Mibnoff
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -180 0 0 {name=l316 lab=pd}
+C {lab_pin.sym} 3420 -210 0 0 {name=l317 lab=cell_ibn}
+C {lab_pin.sym} 3420 -180 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 3420 -150 0 0 {name=l319 lab=vss}
+T {amplifier, followers and bleed off} 3460 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -500 0 0 {name=Mboostswitch
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3780 -500 0 0 {name=l330 lab=start}
+C {lab_pin.sym} 3820 -530 0 0 {name=l331 lab=et}
+C {lab_pin.sym} 3820 -500 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 3820 -470 0 0 {name=l333 lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -340 0 0 {name=Mboost[3:0]
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3780 -340 0 0 {name=l334 lab=cell_ibn}
+C {lab_pin.sym} 3820 -370 0 0 {name=l335 lab=boost}
+C {lab_pin.sym} 3820 -340 0 0 {name=l336 lab=vss}
+C {lab_pin.sym} 3820 -310 0 0 {name=l337 lab=vss}
+T {Slew boost: four more tail units while start is high. The tail alone slews S_A through Cc at about 0.08 V/us, and S_A falls by up to 1 V while the channel wakes.} 3860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -500 0 0 {name=Mibboostswitch
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -500 0 0 {name=l360 lab=start}
+C {lab_pin.sym} 4220 -530 0 0 {name=l361 lab=cell_ibp}
+C {lab_pin.sym} 4220 -500 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 4220 -470 0 0 {name=l363 lab=ibboost}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -340 0 0 {name=Mibboost[3:0]
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 -340 0 0 {name=l364 lab=cell_ibn}
+C {lab_pin.sym} 4220 -370 0 0 {name=l365 lab=ibboost}
+C {lab_pin.sym} 4220 -340 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 4220 -310 0 0 {name=l367 lab=vss}
+T {I_B gate boost: 1 uA more on cell_ibp while start is high. After a sleep, or a power-up with pd high, the gate line starts near vdd, and I_B must settle before start releases the input nodes.} 4260 -420 0 0 0.2 0.2 {}

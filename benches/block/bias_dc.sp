@@ -5,7 +5,7 @@ bias block: output currents, sa_ref and vocm at the pin extremes
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/dac.spice
 
-xbias vddb 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
+xbias vddb 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start 0 sleep bias
 Vdd vdd 0 {vsup}
 Vsupply vdd vddb 0
 
@@ -22,7 +22,7 @@ Votan ota_ibn 0 0.6
 
 * the DAC at code 63 loads dac_bias, so the detector and start see their real level
 Vdac dac_bias dac_pin 0
-xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_pin start dp dn en0 en1 en2 en3 en4 en5 qen qen_b dac
+xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_pin start dp dn en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vdp dp 0 0.6
 Vdn dn 0 0.6
 

@@ -11,7 +11,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {vsup})
 
 * first copy: DAC at code 63 with its pins held at 0.6 V, diode and gate loads on the bias
 Vsupply vdd vdda 0
-xbias vdda 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start bias
+xbias vdda 0 iref dac_bias sa_ref vocm cell_ibp cell_ibn ota_ibp ota_ibn start 0 sleep bias
 Iref 0 iref pwl(0 0 {ramp} 1u)
 Rref iref 0 100meg
 Cref iref 0 1p
@@ -25,7 +25,7 @@ Votan ota_ibn on 0
 XNo on on 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Csa sa_ref 0 20f
 Cvocm vocm 0 20f
-xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_bias start dp dn en0 en1 en2 en3 en4 en5 qen qen_b dac
+xdac vdd 0 vdd vdd vdd vdd vdd vdd dac_bias start dp dn en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vdp dp 0 0.6
 Vdn dn 0 0.6
 Cen0 en0 0 20f
@@ -38,22 +38,22 @@ Cqen qen 0 60f
 Cqenb qen_b 0 60f
 
 * second copy: DAC at code 0, so the current into its held pins is the pull-down's
-xbias0 vdd 0 iref0 dac_bias0 sa_ref0 vocm0 vdd 0 vdd 0 start0 bias
+xbias0 vdd 0 iref0 dac_bias0 sa_ref0 vocm0 vdd 0 vdd 0 start0 0 sleep0 bias
 Iref0 0 iref0 pwl(0 0 {ramp} 1u)
 Rref0 iref0 0 100meg
 Cref0 iref0 0 1p
-xdac0 vdd 0 0 0 0 0 0 0 dac_bias0 start0 pp0 pn0 en0_0 en1_0 en2_0 en3_0 en4_0 en5_0 qen0 qenb0 dac
+xdac0 vdd 0 0 0 0 0 0 0 dac_bias0 start0 pp0 pn0 en0_0 en1_0 en2_0 en3_0 en4_0 en5_0 qen0 qenb0 0 dac
 Vpp0 pp0 0 0.6
 Vpn0 pn0 0 0.6
 
 * third copy: DAC at code 1 driving input nodes. The receiver (40 nA out of in_p and into
 * in_n, 1 GOhm), the node capacitance and a pfet diode from an ideal S_A stand for the
 * neighbours, with 4 pF on in_p and 11 pF on in_n.
-xbias1 vdd 0 iref1 dac_bias1 sa_ref1 vocm1 vdd 0 vdd 0 start1 bias
+xbias1 vdd 0 iref1 dac_bias1 sa_ref1 vocm1 vdd 0 vdd 0 start1 0 sleep1 bias
 Iref1 0 iref1 pwl(0 0 {ramp} 1u)
 Rref1 iref1 0 100meg
 Cref1 iref1 0 1p
-xdac1 vdd 0 vdd 0 0 0 0 0 dac_bias1 start1 gp gn en0_1 en1_1 en2_1 en3_1 en4_1 en5_1 qen1 qenb1 dac
+xdac1 vdd 0 vdd 0 0 0 0 0 dac_bias1 start1 gp gn en0_1 en1_1 en2_1 en3_1 en4_1 en5_1 qen1 qenb1 0 dac
 Vsa sa 0 pwl(0 0 {ramp} {vsup-0.28})
 XDp gp gp sa sa sky130_fd_pr__pfet_01v8 L=2 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XDn gn gn sa sa sky130_fd_pr__pfet_01v8 L=2 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58

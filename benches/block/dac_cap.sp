@@ -7,7 +7,7 @@ dac block: capacitance on in_p and in_n at code 1
 Vdd vdd 0 {vsup}
 Ibias vdd bias 0.96u
 Cbias bias 0 1p
-x1 vdd 0 vdd 0 0 0 0 0 bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b dac
+x1 vdd 0 vdd 0 0 0 0 0 bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vp p 0 dc 0.5 ac 1
 Vn n 0 dc 0.5
 

@@ -10,19 +10,19 @@ Vpin pin 0 0.6
 
 * code 1
 I1 vdd bias1 0.96u
-x1 vdd 0 vdd 0 0 0 0 0 bias1 0 p1 n1 en0_1 en1_1 en2_1 en3_1 en4_1 en5_1 qen1 qenb1 dac
+x1 vdd 0 vdd 0 0 0 0 0 bias1 0 p1 n1 en0_1 en1_1 en2_1 en3_1 en4_1 en5_1 qen1 qenb1 0 dac
 Vp1 p1 pin 0
 Vn1 n1 pin 0
 
 * code 8
 I8 vdd bias8 0.96u
-x8 vdd 0 0 0 0 vdd 0 0 bias8 0 p8 n8 en0_8 en1_8 en2_8 en3_8 en4_8 en5_8 qen8 qenb8 dac
+x8 vdd 0 0 0 0 vdd 0 0 bias8 0 p8 n8 en0_8 en1_8 en2_8 en3_8 en4_8 en5_8 qen8 qenb8 0 dac
 Vp8 p8 pin 0
 Vn8 n8 pin 0
 
 * code 63
 I63 vdd bias63 0.96u
-x63 vdd 0 vdd vdd vdd vdd vdd vdd bias63 0 p63 n63 en0_63 en1_63 en2_63 en3_63 en4_63 en5_63 qen63 qenb63 dac
+x63 vdd 0 vdd vdd vdd vdd vdd vdd bias63 0 p63 n63 en0_63 en1_63 en2_63 en3_63 en4_63 en5_63 qen63 qenb63 0 dac
 Vp63 p63 pin 0
 Vn63 n63 pin 0
 

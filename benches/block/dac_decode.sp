@@ -15,7 +15,7 @@ V4 d4 0 pulse(0 {vsup} {16*slot} {edge} {edge} {16*slot-edge} {32*slot})
 V5 d5 0 pulse(0 {vsup} {32*slot} {edge} {edge} {32*slot-edge} {64*slot})
 Ibias vdd bias 0.96u
 Cbias bias 0 1p
-x1 vdd 0 d0 d1 d2 d3 d4 d5 bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b dac
+x1 vdd 0 d0 d1 d2 d3 d4 d5 bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vp p 0 0.6
 Vn n 0 0.6
 

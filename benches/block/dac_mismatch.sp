@@ -6,7 +6,7 @@ dac block: mismatch between the halves at code 63
 
 Vdd vdd 0 {vsup}
 Ibias vdd bias 0.96u
-x63 vdd 0 vdd vdd vdd vdd vdd vdd bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b dac
+x63 vdd 0 vdd vdd vdd vdd vdd vdd bias 0 p n en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vp p pin 0
 Vn n pin 0
 Vpin pin 0 0.6

@@ -9,7 +9,7 @@ dac block: pull-down current with start high and its leakage with start at vss
 Vdd vdd 0 {vsup}
 Vstart start 0 0
 Ibias vdd bias 0.96u
-x1 vdd 0 0 0 0 0 0 0 bias start p n en0 en1 en2 en3 en4 en5 qen qen_b dac
+x1 vdd 0 0 0 0 0 0 0 bias start p n en0 en1 en2 en3 en4 en5 qen qen_b 0 dac
 Vp p 0 0.6
 Vn n 0 0.6
 

@@ -19,7 +19,7 @@ Iinn vsrc in_n dc 0.5u ac 0.5 180
 Cinp in_p 0 0.2p
 Cinn in_n 0 0.2p
 
-Xota vdd vss ip inn out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
+Xota vdd vss ip inn out_p out_n out_p out_n vocm ota_ibp ota_ibn 0 ota
 Vmp in_p ip 0
 Vmn in_n inn 0
 Xrfbp in_p out_n vss rfb

@@ -19,7 +19,7 @@ Binn vsrc rn I = 0.5u
 Cinp rp 0 0.2p
 Cinn rn 0 0.2p
 
-Xota vdd vss fp fn out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
+Xota vdd vss fp fn out_p out_n out_p out_n vocm ota_ibp ota_ibn 0 ota
 Xrfbp rp out_n vss rfb
 Xrfbn rn out_p vss rfb
 Clp out_p 0 2p

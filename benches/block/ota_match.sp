@@ -18,7 +18,7 @@ Iibn vsrc ota_ibn 1u
 Iinp vsrc in_p 0.5u
 Iinn vsrc in_n 0.5u
 
-Xota vdd vss in_p in_n out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
+Xota vdd vss in_p in_n out_p out_n out_p out_n vocm ota_ibp ota_ibn 0 ota
 Xrfbp in_p out_n vss rfb
 Xrfbn in_n out_p vss rfb
 

@@ -16,7 +16,7 @@ Iinn vdd in_n pwl(0 0 {tr} {0.5u*(1-x)})
 Cinp in_p 0 0.2p
 Cinn in_n 0 0.2p
 
-Xota vdd vss in_p in_n out_p out_n out_p out_n vocm ota_ibp ota_ibn ota
+Xota vdd vss in_p in_n out_p out_n out_p out_n vocm ota_ibp ota_ibn 0 ota
 Xrfbp in_p out_n vss rfb
 Xrfbn in_n out_p vss rfb
 Clp out_p 0 2p

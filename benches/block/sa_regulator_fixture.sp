@@ -9,7 +9,7 @@ Vref sa_ref 0 {vsup-0.28}
 Iibp cell_ibp 0 1u
 Iibn vbias cell_ibn 1u
 
-Xreg vdd 0 sa sense sa_ref sb cell_ibp cell_ibn sa_regulator
+Xreg vdd 0 sa sense sa_ref sb cell_ibp cell_ibn 0 0 sa_regulator
 
 * well and source capacitance of the gain core on sa
 Cwell sa 0 3p
