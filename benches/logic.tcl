@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic bench of gain_code: Verilator lint, the testbench around the channel model and the Icarus reset test
+# Logic bench of gain_code: Verilator lint, the testbenches around the channel model and the Icarus reset test
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -51,7 +51,9 @@ set model [file join $root model torus_vga_model.sv]
 set parameters [file join $root model tt]
 set testbench [file join $root benches logic gain_code_tb.sv]
 set reset_testbench [file join $root benches logic gain_code_reset_tb.sv]
-foreach path [list $rtl $model [file join $parameters torus_vga_parameters.svh] $testbench $reset_testbench] {
+set powerdown_testbench [file join $root benches logic powerdown_tb.sv]
+foreach path [list $rtl $model [file join $parameters torus_vga_parameters.svh] $testbench $reset_testbench \
+        $powerdown_testbench] {
     if {![file exists $path]} {
         fail "missing $path"
     }
@@ -85,6 +87,29 @@ foreach line [regexp -all -inline -line {^(?:FAIL|step) .*$} $text] {
     puts $line
 }
 
+# power-down and wake-up of the channel model, in Icarus and in Verilator
+# The chip's simulations run the model in both. The testbench's computed delays
+# are never zero, which Verilator cannot see, hence --no-sched-zero-delay.
+set log [file join $run_dir powerdown_tb.log]
+run_logged [file join $run_dir powerdown_tb_build.log] 0 \
+    iverilog -g2012 -Wall -I $parameters -o powerdown_tb.vvp $rtl $model $powerdown_testbench
+set text [run_logged $log 0 vvp -n powerdown_tb.vvp]
+set powerdown_failures [figure $text failures $log]
+foreach line [regexp -all -inline -line {^(?:FAIL|powerdown) .*$} $text] {
+    puts $line
+}
+
+set log [file join $run_dir powerdown_tb_verilator.log]
+file delete -force powerdown_verilated
+run_logged [file join $run_dir powerdown_tb_verilator_build.log] 0 \
+    verilator --binary --timing --no-sched-zero-delay -Wall -j 1 -I$parameters --Mdir powerdown_verilated \
+    --top-module powerdown_tb -o powerdown_tb $rtl $model $powerdown_testbench
+set text [run_logged $log 0 [file join $run_dir powerdown_verilated powerdown_tb]]
+incr powerdown_failures [figure $text failures $log]
+foreach line [regexp -all -inline -line {^FAIL .*$} $text] {
+    puts "verilator: $line"
+}
+
 # reset test
 set log [file join $run_dir gain_code_reset_tb.log]
 run_logged [file join $run_dir gain_code_reset_tb_build.log] 0 \
@@ -95,5 +120,5 @@ foreach line [regexp -all -inline -line {^unknown: .*$} $text] {
     puts $line
 }
 
-puts "failures = [expr {$lint_failures + $bench_failures}]"
+puts "failures = [expr {$lint_failures + $bench_failures + $powerdown_failures}]"
 puts "unknown_outputs = $unknown_outputs"

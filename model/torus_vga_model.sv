@@ -7,11 +7,13 @@
 // 48 to 63 on group Q with the quad), one output offset per range, a two-term
 // power series for the error at large x_i and one pole, all fitted to transistor
 // runs at one corner. The differential output is x_o R_f I_B around the output
-// common mode.
+// common mode. While pd is high the channel sleeps and both outputs sit at vss,
+// and they come back once the wake-up time has passed after pd falls.
 `timescale 1ns / 1ps
 
 module torus_vga_model (
     input  logic [5:0] code,
+    input  logic       pd,
     input  real        i_in,
     output real        out_p,
     output real        out_n
@@ -23,12 +25,19 @@ module torus_vga_model (
     localparam real OUTPUT_CURRENT = 1.0e-6;
     localparam real PI = 3.141592653589793;
 
+    // wake-up time, pd falling to both outputs within 10 mV, from the powerdown bench at tt
+    localparam real WAKE_UP_NS = 19.1e3;
+
     // The pole is stepped every 10 ns, well under its time constant of about 2 us.
     localparam real STEP_NS = 10.0;
 
     real x_target;
     real x_o;
     real weight;
+    bit asleep;
+    int pd_falls;
+    int woken_fall;
+    logic running;
 
     // static transfer, limited at full scale where one output device is off
     function automatic real transfer(input logic [5:0] setting, input real current);
@@ -85,7 +94,30 @@ module torus_vga_model (
         end
     end
 
-    assign out_p = COMMON_MODE + 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o;
-    assign out_n = COMMON_MODE - 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o;
+    // power-down and wake-up
+    // Each fall of pd starts its own wait, which ends only if no later fall has come,
+    // so a short pulse restarts the wait. An unknown pd counts as low, as Verilator
+    // sees it. The channel's power-up is not modelled, so pd low at time zero gives
+    // the normal output at once.
+    assign asleep = (pd === 1'b1);
+
+    task automatic wake_after(input int fall);
+        #(WAKE_UP_NS);
+        woken_fall = fall;
+    endtask
+
+    always begin
+        @(negedge asleep);
+        pd_falls = pd_falls + 1;
+        fork
+            wake_after(pd_falls);
+        join_none
+    end
+
+    assign running = !asleep && (woken_fall == pd_falls);
+
+    // The pole runs on while the channel sleeps, so the outputs return settled.
+    assign out_p = running ? COMMON_MODE + 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o : 0.0;
+    assign out_n = running ? COMMON_MODE - 0.5 * RESISTANCE * OUTPUT_CURRENT * x_o : 0.0;
 
 endmodule

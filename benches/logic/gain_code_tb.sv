@@ -38,6 +38,7 @@ module gain_code_tb;
 
     torus_vga_model channel (
         .code (code),
+        .pd   (1'b0),
         .i_in (i_in),
         .out_p(out_p),
         .out_n(out_n)

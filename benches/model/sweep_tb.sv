@@ -14,6 +14,7 @@ module sweep_tb;
 
     torus_vga_model model (
         .code (code),
+        .pd   (1'b0),
         .i_in (i_in),
         .out_p(out_p),
         .out_n(out_n)
