@@ -116,7 +116,7 @@ model-parameters: all
 
 # runs behind the datasheet's curves, outside CI, two simulations at a time
 DATASHEET_RUNS := build/signoff/datasheet/spec
-DATASHEET_PLOTS := linearity:linearity_code63 gain:gain_codes bode:bode_code1 offset:offset_code63
+DATASHEET_PLOTS := linearity:linearity_code63 gain:gain_codes bode:bode_code1 offset:offset_code63 noise:noise_density psrr:supply_rejection wakeup:wakeup
 
 datasheet-runs: all
 	signoff run benches/datasheet.toml -j 2

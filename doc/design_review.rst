@@ -16,6 +16,8 @@ revision 4 as built by another (R27 and R28). The resized code-63 loop, the
 gate-switched output sets and the quad held at vss below code 48 were read by one
 more (R33 and R34). The review of the revision-4 schematic found the gain's spread
 under mismatch, the node sets and the bias cascode's headroom (R29 to R32).
+Power-down and its wake-up were read by one more reviewer who had no part in them
+(R35 to R41).
 
 Each row gives the failing case, its severity, the fix (or the reason for none)
 and the bench or run that covers it. A bench named here is in ``benches/`` and
@@ -312,3 +314,74 @@ is not built yet, and the item stands in ``signoff/pending``.
        code's I_A. The 47 to 48 step now reads 34.5, 39.5 and 30.5 us at tt,
        ss_cold and ff_hot (extracted core), inside the 100 us rows.
      - step bench at every corner (rows code_step_up, code_step_down)
+   * - R35
+     - Wake-up too slow. At sf, 1.62 V, -10 C the first power-down cut woke in 32.3 us
+       at code 1, after a 2 ms sleep at ss_cold in 46.8 us, and with pd held high
+       through power-up at ss_cold in 32.6 us (30 us asked). S_A sags while asleep, the
+       pass gate starts at vdd, and the regulator's 0.15 uA tail slews S_A through Cc
+       at about 0.08 V/us, so S_A and then S_B come back after ``start`` has released
+       the input nodes, and S_B's rise kicks G through the output set's gates.
+     - breaks a row (off the sign-off corners)
+     - The S_A regulator gets 1 uA more tail and 1 uA more on ``cell_ibp`` while
+       ``start`` is high, and ``cell_ibp`` drifts in sleep instead of being pulled to
+       vdd. The same cases now wake in 17.7, 19.3 and 17.2 us (code 1), and at most
+       27.0 us at code 63 with pd high through power-up (ss_cold and sf, 1.62 V, -10 C).
+     - powerdown bench at every corner: a 130 us and a 1 ms sleep and a power-up with
+       pd high, codes 1 and 63 (row ``wakeup``). ``make grid`` runs it over every
+       process at the ends of supply and temperature
+   * - R36
+     - At codes 48 to 63 with x_i = 0.8, ss_cold wakes in 39.9 us at code 63 and
+       48.5 us at code 48. ``qen`` is held low while asleep, so the quad starts on the
+       wake edge with the slow tail gate of R33.
+     - degrades margin (the row's codes 1 and 63 at x_i = 0.5 are met)
+     - Open. The quad must be off in sleep, because its tails run from vdd and copy
+       the receiver's current (5 uA at code 63). A start current for the quad's tail
+       gate is a change of the drawn core, as in R33.
+     - run of the powerdown deck at codes 48 and 63 with x_i = 0.8 at ss_cold, by hand
+       (``signoff/pending``)
+   * - R37
+     - The planted fault ``ota_tail_powerdown`` (MTAILOFF removed) leaves the sleep
+       current unchanged (0.0245 against 0.0245 uA at tt, 0.678 against 0.678 uA at
+       ff_hot). The bias block already stops the OTA's bias current, and the inputs
+       follow the outputs to vss through R_f, so the input pair is off and the tail
+       carries nothing even with its gate biased. The kick fault is caught only just
+       (1.05 to 1.1 uA at tt).
+     - breaks the faults check
+     - The tail fault stays as a listed miss. A third fault,
+       ``ota_bias_powerdown``, leaves the OTA's bias branch out of the power-down path
+       (M5's cascode on ``iref``), which keeps the whole OTA biased in sleep (5.0 to
+       5.8 uA). With the bench's 1 ms sleep the kick fault reads 24 to 27 uA.
+     - faults check at every corner (``signoff/pending`` lists the misses)
+   * - R38
+     - With trapezoidal integration and a 0.5 us step the sleep current at ff_hot,
+       code 1, read 5.95 uA, from ringing on the floating gate lines of Mbp and Mib.
+       Gear gives 0.38 uA.
+     - degrades margin
+     - The powerdown bench integrates with ``method=gear``.
+     - powerdown bench
+   * - R39
+     - The bench read the sleep current 110 to 130 us after pd rose, while the input
+       nodes and S_A still drift for about 400 us at ff_hot. In steady sleep in_p sits
+       at -0.15 to -0.19 V.
+     - degrades margin
+     - The bench also sleeps for 1 ms, takes the larger of both currents, and prints
+       in_p, in_n and S_A at the end of the long sleep. The datasheet gives the input
+       levels in sleep.
+     - powerdown bench
+   * - R40
+     - pd drove NMOS pull-downs directly in four leaves, which switch near V_TN, while
+       their inverters switch near vdd/2. With pd ramped over 200 us at tt, code 63,
+       the channel half-slept and drew 246 uA at pd = 0.89 V.
+     - degrades margin
+     - One buffer in the bias block drives ``sleep`` to every leaf. With the same ramp
+       the channel switches at pd = 0.90 V in one step and draws 68 uA before and
+       11.5 uA after it, the input inverter's own crossing current.
+     - run of the powerdown deck with pd ramped over 200 us at tt, by hand
+   * - R41
+     - The fixture's reference source was changed to reach its full current at 90 %
+       of the supply with no reason given. It changes the start-up of every bench.
+     - cosmetic
+     - The reason is in the fixture. At the old law the source sat on the corner of its
+       clamp at the operating point, and the supply-rejection bench then read the
+       reference's own ripple (the iref pin at -16 dB).
+     - psrr bench prints the iref pin's ripple

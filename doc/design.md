@@ -60,6 +60,20 @@ A chip team simulates the channel at its own corner, so the operating point has 
 
 Where the runs finished, the gain over I_B/I_A lay within 0.985 to 0.995 at code 1, 0.994 to 0.999 at code 8 and 0.987 to 1.015 at code 63. The five cold points are open (`signoff/pending`, `doc/failures.md`). Before this change, with node sets drawn as lines through the three corners, 20 points stepped and 6 ended in the overflow.
 
+## Power-down over the whole range
+
+The powerdown bench (a 130 us and a 1 ms sleep, then a power-up with `pd` high, at codes 1 and 63 with the receiver at x_i = 0.5) was run at tt, ss, ff, sf and fs, 1.62 and 1.98 V, and -10 and 70 C, with typical resistors and capacitors (`signoff sim benches/grid.toml powerdown --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=-10,70`, extracted gain core, other leaves schematic). `make grid` runs the same bench with the rows powerdown_current, wakeup and wakeup_level at every point.
+
+| Process | 1.62 V, -10 C | 1.62 V, 70 C | 1.98 V, -10 C | 1.98 V, 70 C |
+|---|---|---|---|---|
+| tt | 0.037 uA, 26.0 us | 0.077 uA, 20.2 us | 0.035 uA, 18.3 us | 0.139 uA, 20.5 us |
+| ss | 0.116 uA, 27.2 us | 0.032 uA, 21.5 us | 0.137 uA, 19.4 us | 0.053 uA, 20.9 us |
+| ff | 0.027 uA, 24.7 us | 0.347 uA, 19.3 us | 0.037 uA, 18.2 us | 0.700 uA, 20.2 us |
+| sf | 0.068 uA, 27.0 us | 0.042 uA, 20.9 us | 0.063 uA, 19.0 us | 0.073 uA, 19.9 us |
+| fs | 0.026 uA, 25.2 us | 0.235 uA, 20.2 us | 0.027 uA, 19.0 us | 0.404 uA, 21.3 us |
+
+Each cell gives powerdown_current and wakeup, the worst of both codes and all three cases. The level error after waking stays within 4.0 to 7.9 mV. Every point converged without the res_xhigh_po overflow that voids some cold points of the gain bench. The slowest wake-ups are at -10 C and 1.62 V, where the power-up with `pd` high at code 63 takes the longest, and the largest current asleep is leakage at ff, 1.98 V, 70 C.
+
 ## Overload
 
 In normal operation |x_i| stays below 1 and both branches of the input side carry current. When the receiver drives x_i beyond +-1, one branch's current would have to reverse. For x_i = +1.5 the receiver pushes 1.5 I_A/2 into in_n while the DAC sinks only I_A/2 there, so the input devices on that side turn off and in_n rises until the drain junctions of the input devices to the S_A well hold it, at 1.97 V at tt against 0.60 V in normal operation at code 1. The other input node falls (to 0.55 V at tt, code 1), and the outputs clip about 0.4 V away from their level at code 1 and 0.53 V away at code 63. Below code 32 the quad is bypassed, so h_n follows in_n.
@@ -77,7 +91,7 @@ The review expected about 0.3 ms at code 1. The built channel recovers within 54
 
 ### Planted circuit faults
 
-Two circuit slips are kept as patches in `tests/faults/` and planted by the `[[fault]]` entries of `signoff/torus_vga.toml`, which rebuild the netlists with `make netlist` and rerun the named row at every corner. The second one moves figures that the channel model takes (the gain and the linearity curve at code 63). The faulty figures are from `signoff sim` of the row's bench at each corner in a patched copy, and were confirmed by `signoff run signoff/torus_vga.toml --only faults` (extracted gain core, other leaves schematic).
+Circuit slips are kept as patches in `tests/faults/` and planted by the `[[fault]]` entries of `signoff/torus_vga.toml`, which rebuild the netlists with `make netlist` and rerun the named row at every corner. The second one moves figures that the channel model takes (the gain and the linearity curve at code 63). The faulty figures are from `signoff sim` of the row's bench at each corner in a patched copy, and were confirmed by `signoff run signoff/torus_vga.toml --only faults` (extracted gain core, other leaves schematic).
 
 | Fault | Slip in `xschem/dac.sch` | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -85,6 +99,19 @@ Two circuit slips are kept as patches in `tests/faults/` and planted by the `[[f
 | bit5_sink_count | bit-5 unit sinks keep bit 4's range [15:0], so I_A at code 63 is 47 units | peak_error_code63 (at most 1.5 %) | 29.5 | 30.1 | 29.9 |
 
 With the bit-3 slip the eight B3 units share code 63's input current with group Q outside the quad, so the input side runs at half of Q's density. The gain moves by 2 % at tt and leaves the row only at ff_hot, where the slope changes most with density (revision-4 schematic core, `signoff run signoff/torus_vga.toml --only faults`). The bit-5 slip also moves gain_code63 to 1.322 at tt. A 1:1.1 quad mirror was tried first as the model fault, with Mqcopy at L = 7.27 um in both the schematic and the layout script so that LVS still matched. It gave a peak error at code 63 of 0.15, 0.34 and 0.37 % at tt, ss_cold and ff_hot and a gain at code 63 of 1.003 at tt, well inside the rows, so it was not kept.
+
+Three power-down slips rerun the row powerdown_current at every corner (`signoff run signoff/torus_vga.toml`, faults check):
+
+| Fault | Slip | tt | ss_cold | ff_hot | Caught |
+|---|---|---|---|---|---|
+| none | the circuit as built | 0.0276 | 0.228 | 0.702 | |
+| ota_bias_powerdown | the cascode of the `ota_ibp` sink, M5, keeps its gate on `iref` in `xschem/bias.sch` | 5.04 | 5.18 | 5.77 | yes |
+| ota_kick_powerdown | MKICKOFF is left out of `xschem/ota.sch`, so the start-up node `kick` floats in sleep | 24.5 | 24.1 | 27.3 | yes |
+| ota_tail_powerdown | MTAILOFF is left out of `xschem/ota.sch`, so nothing in the OTA holds the tail gate `vbt` | 0.0294 | 0.151 | 0.702 | no |
+
+The figures are powerdown_current in uA (at most 1).
+
+The tail slip cannot be caught. The bias block already stops the OTA's bias current, and in sleep the OTA's inputs follow its outputs to vss through R_f, so the input pair is off and the tail carries nothing even with its gate biased. It stays in the configuration as a listed miss in `signoff/pending` (`doc/design_review.rst` R37).
 
 ## Simulation notes
 

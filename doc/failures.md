@@ -144,7 +144,7 @@ A 0.42 to 0.55 um wide nfet_01v8 of L = 8 to 20 um fails the model's parameter c
 
 ## Start-up pull-down ends before a slow supply ramp
 
-With a 100 us supply ramp (tt, run of `bias_startup.sp` with the ramp edited), `start` falls at 73 us, when the DAC carries 55 % of its current, and in_n stays within 35 mV of its level and settles at 125 us. Open: the startup row ramps the supply in 10 us, and a slower ramp is not in the specification. The timer counts from the detector, not from the supply reaching its level.
+With a 100 us supply ramp (tt, run of `bias_startup.sp` with the ramp edited), `start` falls at 73 us, when the DAC carries 55 % of its current, and in_n stays within 35 mV of its level and settles at 125 us. The timer counts from the detector, not from the supply reaching its level. The startup bench now ramps the supply over 100 us as well, under the same row. `start` falls at 71 us at tt and 85 us at ss_cold, and both outputs settle 6.9 and 7.1 us after the ramp ends (code 1, schematic blocks with the extracted core, `signoff sim signoff/torus_vga.toml startup`). The channel is therefore settled soon after the supply is, and the timer still counts from the detector.
 
 ## Mismatch samples voided by source stepping
 
@@ -274,3 +274,22 @@ Fix: the sink is again a 2/4 device under its own 8/4 diode, fed with 1 uA from 
 With the code-level starting levels of the gain core in the channel benches' shared file, the step bench at ss_cold ended in the res_xhigh_po overflow at its first operating point (the other benches passed). The bench starts at code 1 like the levels assume, and without them its operating point converged with no stepping.
 
 Fix: the levels are in `benches/core_start.spice`, which every channel bench but the step bench includes.
+
+## Quad tails fed the receiver's current from vdd in power-down
+
+The first power-down cut drew 5.0 uA asleep at code 63 and 0.02 uA at code 1 (tt, powerdown bench). The receiver keeps driving the input nodes while the channel sleeps, and its current flows from one input node into S_A through the input devices' drain junctions and out through the other side's input devices. At codes 48 to 63 the quad's replica reads that current, and the quad's tails, which run from vdd, copied it as 2 I1 into the quad. Fix: `qen_b` in the DAC is a NAND of d5, d4 and `awake`, so the quad is held off at vss while `pd` is high. The channel then draws 0.025 uA at code 63 (tt).
+
+## S_A slewed slowly after waking
+
+The first power-down cut woke in 28.3 us at ss_cold, code 63, and in 33.3 us at code 1 at sf, 1.62 V, -10 C, against 30 us (powerdown bench, schematic blocks with the extracted core). S_A sags while the channel sleeps and falls further while `start` is high, because the pass gate starts at vdd. It then rose at only about 0.07 V/us, which is the regulator's 0.15 uA tail slewing Cc. The input nodes recovered from the pull-down before S_A and S_B did, and S_B's late rise kicked G through the output set's gates, which then settled with G's own slow time constant at code 1. Fix: the regulator's tail gets four more units while `start` is high, and `cell_ibp` is left to drift instead of being pulled to vdd. With the boost alone the two cases woke in 19.7 and 27.8 us, and with both in 19.1 and 16.1 us. Letting `cell_ibp` drift without the boost was tried first and gave no gain (28.26 us at ss_cold, code 63).
+
+A later review found a case these did not cover. With `pd` held high through a 10 us power-up and released at 60 us, code 1 at sf, 1.62 V, -10 C woke in 37.1 us. `cell_ibp` had floated to vdd while asleep from the start, so I_B came back about 8 us after the release, after `start` had fallen. Fix: 1 uA more on `cell_ibp` while `start` is high, so I_B settles while the input nodes are still held. The case now wakes in 21.0 us, and the powerdown bench runs it at every corner.
+
+## The planted OTA-tail fault cannot raise the sleep current
+
+The planted fault `ota_tail_powerdown` removes MTAILOFF, which holds the OTA's tail gate at vss in power-down. In the sign-off run the copy without MTAILOFF draws 0.702 uA asleep at ff_hot, as the circuit does, so the row powerdown_current (1 uA) does not catch it. The bias block already stops the OTA's bias current, and the tail gate decays with it. More to the point, the inputs follow the outputs to vss through R_f, so the NMOS input pair is off and the tail could carry no current even with its gate biased. Open: the fault stays in `signoff/torus_vga.toml` as a listed miss, with its row in `signoff/pending`. The OTA's part of the power-down path is covered by two planted faults that are caught, `ota_bias_powerdown` (5.0 uA asleep at tt) and `ota_kick_powerdown` (24.5 uA at tt).
+
+
+## Mismatch rows moved with the draw of 30 samples
+
+After the power-down switches were added, the held offset row read 0.537 % (0.5 % asked) and gain_sigma_code1 1.098 % (1 % asked) at tt, against 0.434 % and 0.997 % before. None of the new devices carries current in normal operation, but every added device shifts the order in which the kit draws its mismatch, so the 30 fixed seeds gave a new set of samples. A sigma from 30 samples spreads by about 13 %, and both rows sit within about 10 % of their limits. Fix: the held offset row and the gain-sigma rows take 100 samples, over which the offset sigma is 0.490 % and the gain sigma at code 1 0.948 % (`signoff run signoff/torus_vga.toml`). Both are still close to their limits. A real margin needs less mismatch in the code-63 loop and in the single DAC unit per half at code 1, the largest parts of each (`doc/blocks/gain_core.md`, `doc/blocks/bias_dac.md`).

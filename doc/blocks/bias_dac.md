@@ -43,6 +43,23 @@ The DAC's gate line carries about 80 pF, which 0.96 uA alone charges in about 50
 
 After start-up only M24's 30 nA flows through the detector, and `start` is held at vss by M30.
 
+### Power-down
+
+While `pd` is high the reference keeps its 1 uA in its own diode, so `iref` and `ng` stay at their levels, and every NMOS branch is cut at its cascode gate instead. The cascodes of `cell_ibp`, `ota_ibp`, the `pb` branch and the DAC reference (M3, M5, M7, M38) share one gate line, `cascode_gate`, which a transmission gate (M47, M48) joins to `iref` while `sleep` is low and M49 pulls to vss while it is high. The line carries no DC current, so the switch costs nothing in accuracy, and on waking it only has to recharge about 0.6 pF from `iref`. The PMOS gate lines `pg`, `pb` and `dac_gate` are not pulled to vdd. They lose their current with the NMOS branches and drift towards vdd on their own leakage, by about 0.3 V in the first 100 us at ss_cold, and they are back within 2 us of `pd` falling. From vdd, as after a power-up with `pd` high, `dac_gate` takes about 7 us to come back (sf, 1.62 V, -10 C, powerdown bench), which is as long as the start timer.
+
+The pin `pd` drives only the inverter M45/M46, whose output `pd_b` drives the inverter M55/M56, whose output `sleep` goes to every switch of the channel, here and in the other leaves. Every power-down switch then follows one threshold, near vdd/2, so a slow edge on `pd` cannot leave half of the channel asleep.
+
+`sleep` also resets the start-up circuit. M51 empties the timer capacitor, M54 holds the detector node `dac_start` low, so the fast charge M26 stays off while the DAC holds `dac_bias` at vss, and `start` is a NOR of `start_ramp` and `sleep` (M29, M30, M52, M53), so the input pull-downs are off while asleep. When `sleep` falls, `start` rises, the detector sees the DAC's empty gate line and fires the fast charge, and the timer counts from the detector's trip, exactly as at power-up. M50 opens the foot of the `vocm` divider, which would otherwise draw about 0.6 uA.
+
+| Devices | W/L (um) | Why |
+|---|---|---|
+| M45, M46 | 1/0.15, 0.42/0.15 | input inverter, `pd_b` |
+| M55, M56 | 2/0.15, 1/0.15 | `sleep` for every leaf, about 0.3 pF of gates |
+| M47, M48, M49 | 1/0.15 | `cascode_gate` switch and pull-down, gate load only |
+| M50 | 2/0.15 | about 2 kOhm against the divider's 0.9 MOhm foot |
+| M51, M54 | 1/0.15 | timer reset, detector hold |
+| M52, M53 | 1/0.15, 0.42/0.15 | second input of the `start` NOR |
+
 ### Ports
 
 | Port | Direction | Carries |
@@ -54,7 +71,9 @@ After start-up only M24's 30 nA flows through the detector, and `start` is held 
 | vocm | out | 0.85 V, gate load only |
 | cell_ibp, ota_ibp | out | sink 1 uA each, NMOS cascode |
 | cell_ibn, ota_ibn | out | source 1 uA each, PMOS cascode |
-| start | out | vdd from the supply ramp until about 6 us after the detector trips, then vss. Gate load only (about 0.8 pF of pull-down gates) |
+| start | out | vdd from the supply ramp, or from `pd` falling, until about 6 us after the detector trips, then vss. At vss while `pd` is high. Gate load only (about 0.8 pF of pull-down gates) |
+| pd | in | power-down pin, CMOS level, high to sleep |
+| sleep | out | buffered `pd` for the DAC, the S_A regulator and the OTA |
 
 ## DAC
 
@@ -68,7 +87,7 @@ The bit drivers are a vdd inverter followed by two inverters whose PMOS source a
 
 ### Decode
 
-Static CMOS gates on vdd, beside the bit inverters, give the gain core its group and quad enables. `qen_b` is a two-input NAND of d5 and d4 and `qen` its inverse. Each enable is then enk = dk and qen_b, a NAND and an inverter per bit (`MENBP[11:0]`, `MENBN[11:0]`, `MENP[5:0]`, `MENN[5:0]`). For bits 0 to 3 this is dk and not qen, and for the top two bits it reduces to en4 = d4 and not d5 and en5 = d5 and not d4. All devices are minimum size.
+Static CMOS gates on vdd, beside the bit inverters, give the gain core its group and quad enables. `qen_b` is a NAND of d5 and d4 and `qen` its inverse. Each enable is then enk = dk and qen_b, a NAND and an inverter per bit (`MENBP[11:0]`, `MENBN[11:0]`, `MENP[5:0]`, `MENN[5:0]`). For bits 0 to 3 this is dk and not qen, and for the top two bits it reduces to en4 = d4 and not d5 and en5 = d5 and not d4. All devices are minimum size.
 
 | Code | en0 to en3 | en4 | en5 | qen | qen_b |
 |---|---|---|---|---|---|
@@ -76,6 +95,8 @@ Static CMOS gates on vdd, beside the bit inverters, give the gain core its group
 | 16 to 31 | d0 to d3 | 1 | 0 | 0 | 1 |
 | 32 to 47 | d0 to d3 | 0 | 1 | 0 | 1 |
 | 48 to 63 | 0 | 0 | 0 | 1 | 0 |
+
+`qen_b` takes a third input, `awake` (the inverse of the port `pd`, from MAWAKEP and MAWAKEN), so the quad is held off while the channel sleeps. The receiver still drives its current through the input devices then, and at codes 48 to 63 the quad's tails, which run from vdd and copy the input current, drew 5 uA from the supply at tt (`doc/failures.md`). With `qen` low the enables follow d0 to d5 as in the table's upper rows. MSLEEP (nfet 1/0.15) holds `dac_bias` at vss while `pd` is high, and `nd` follows it through R1.
 
 ### Pull-down
 
@@ -95,7 +116,8 @@ While the pull-down is on, an input node sits where its diode from S_A carries a
 | start | in | from the bias. High: pull-downs on, R1 shorted. At vss in normal operation |
 | in_p, in_n | inout | sink N x 80 nA each, and about 0.8 uA more while `start` is high |
 | en0 to en5 | out | dk and not qen, vdd levels |
-| qen, qen_b | out | d5 and d4, and its inverse, vdd levels |
+| qen, qen_b | out | d5 and d4 and not pd, and its inverse, vdd levels |
+| pd | in | the bias block's `sleep`, high to sleep |
 
 ## Results
 

@@ -16,7 +16,7 @@ For example, writing 0 after 40 leaves `code` at 1 (I_A = 160 nA, gain 6.25), an
 
 ## Verification
 
-The `logic` bench (`benches/logic.tcl`) lints the register with `verilator --lint-only -Wall`, where every warning is listed and counted as a failure, and then runs two Icarus testbenches. Its figures are `logic.failures` and `logic.unknown_outputs`, both held to 0 at tt.
+The `logic` bench (`benches/logic.tcl`) lints the register with `verilator --lint-only -Wall`, where every warning is listed and counted as a failure, and then runs three testbenches in Icarus. The third, `benches/logic/powerdown_tb.sv`, checks the channel model's power-down input, runs in Verilator as well and is described in `doc/blocks/model.md`. The bench's figures are `logic.failures` and `logic.unknown_outputs`, both held to 0 at tt.
 
 The self-checking testbench (`benches/logic/gain_code_tb.sv`) drives the channel model `torus_vga_model` with the register's output, using the committed tt parameters in `model/tt`. Its clock runs at 10 MHz.
 

@@ -13,6 +13,7 @@ The output amplifier is a fully differential two-stage Miller OTA wired as a tra
 | vocm | in | CM target, about 0.85 V, gate load only |
 | ota_ibp | in | 1 uA sunk by the bias block, PMOS diode MPB0 here |
 | ota_ibn | in | 1 uA sourced by the bias block, NMOS cascoded diode here, sets the input sinks |
+| pd | in | the bias block's `sleep`, high to sleep |
 
 ## Circuit
 
@@ -25,6 +26,12 @@ We first let the CMFB drive the first-stage loads, which is the more usual choic
 Each input sink is three nfet_01v8 of 6/20 um in series (a 6/60 device, about 0.2 V overdrive) under a 4/1 cascode. The reference side is two such stacks in parallel under the `ota_ibn` diode, with its own cascodes, so both sides see the same drain voltages and 1 uA becomes exactly 0.5 uA per sink. For a given current the mismatch of a strong-inversion mirror depends only on the total length, so the length is what buys the 2 nA target, and the width only sets the overdrive. The cascode gate `vcn` comes from a 1/20 diode at 1 uA and puts the sink drains at 0.33 to 0.38 V over the corners.
 
 The start-up path is MPB3 (a weak pull-up on `kick`), the detector MSD (gate on the CM sense midpoint) and the pull-downs MSP/MSN on the second-stage gates. While the output CM is below about 0.4 V, `kick` rises and pulls `x1p`/`x1n` down, which turns on M6 and lifts the outputs, and the inputs follow through R_f. Once the output CM passes the detector's threshold, `kick` falls to about 1.5 mV and the path is off. Note that the final circuit did not latch in any of our runs even with MSP/MSN removed (10 us ramps at tt and ss_cold, a 0.1 us ramp at ss_cold, and a DC solve at ss_cold started from the latched state). The version with the CMFB on the first-stage loads did latch at ss_cold without them, so the path stays as a guard.
+
+## Power-down
+
+The bias block stops both of the OTA's bias currents while `pd` is high, and the OTA's own gate lines then decay. Four nfet 1/0.15 switches on `pd` make the rest certain. MOFFP and MOFFN pull the outputs to vss, MTAILOFF holds the tail gate `vbt` at vss and MKICKOFF holds the start-up node `kick` at vss. The last one matters most. With the outputs at vss the start-up detector MSD is off, MPB3's leakage lifts `kick`, and MSP/MSN then pull the second-stage gates down, so the output devices drive the output pull-downs. Without MKICKOFF the channel draws 24.5 uA asleep at tt instead of 0.028 uA (powerdown bench, planted fault `ota_kick_powerdown` in the sign-off run).
+
+The tail switch is not needed for the current. The inputs follow the outputs to vss through R_f, so the input pair is off and the tail carries no current even with its gate biased. The planted fault `ota_tail_powerdown`, which removes MTAILOFF, leaves the asleep current where it was (0.702 uA at ff_hot with and without it, sign-off run), and the powerdown_current row cannot catch it (`doc/failures.md`). The OTA's part of the power-down path is covered by the planted fault `ota_bias_powerdown`, which leaves the bias block's `ota_ibp` branch running in sleep.
 
 ## Sizes
 

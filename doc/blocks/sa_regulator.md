@@ -13,6 +13,8 @@ The `sa_regulator` leaf holds the gain core's input node S_A (`sa`) at `sa_ref`,
 | sb | out | drain of Mib, I_B into the output pair's common source |
 | cell_ibp | in | 1 uA sunk by the bias block, sets I_B. Gate of Mbp and Mib, drain of Mcas |
 | cell_ibn | in | 1 uA sourced by the bias block into the NMOS diode Mbn, biases the regulator |
+| pd | in | the bias block's `sleep`, high to sleep |
+| start | in | from the bias, high for about 6 us after power-up or waking. Switches both boosts on |
 
 ## S_A regulator
 
@@ -30,6 +32,14 @@ Mbp and Mib are identical, with their gates on `cell_ibp`. The series device Mca
 
 Matching decides the size (80/16, see below), and the output conductance was the reason for the first cuts' lengths. With the first cut's 200/2 devices the I_B error reached -0.30 % at `sb` = `sa` + 50 mV (ff_hot), and L = 4 um brings it to -0.21 %. Longer devices, which fall into other bins of the kit's model, are worse again: L = 5, 8 and 12 um at W/L 50 gave -0.33, -0.53 and -0.53 % at the same point. These were runs of the DC bench's circuit with only Mbp and Mib changed (schematic, ff_hot). Mcd and Mcas each sit in their own n-well tied to their source (`sa` and `bd`).
 
+## Power-down and wake-up
+
+While `pd` is high, Mpassoff pulls the pass gate `x` to vdd and Mibnoff holds `cell_ibn` at vss, which turns off the amplifier's tail, the followers' sinks and the bleed. An inverter (Minvp, Minvn, minimum size) makes `pd_b`. The pass gate must be held, because the amplifier's output floats once its tail stops, and a 60/0.5 pass device with its gate drifting down would feed the receiver's current from vdd. `cell_ibp` is not pulled. The bias block stops its current, and the 22 pF of Mbp and Mib then drift towards vdd on their own, which leaves them close to their level on waking.
+
+On waking, `x` starts at vdd and S_A has sagged by up to 1 V. The tail's 0.15 uA alone slews S_A through Cc at about 0.08 V/us, which made the wake-up 28.3 us at ss_cold and 33.3 us at sf, 1.62 V, -10 C (`doc/failures.md`). While `start` is high, Mboostswitch therefore adds four more tail units (`Mboost[3:0]`, 1 uA), and S_A is back at its level before `start` falls. The loop then runs at about eight times its normal gm for those few microseconds. The boost is off in normal operation, so the loop that the phase-margin rows measure is the same as before.
+
+The I_B gate line gets a boost of its own. After a sleep, and most of all after a power-up with `pd` high, `cell_ibp` starts near vdd, and its 1 uA from the bias took about 8 us to bring it back. S_B then rose after `start` had released the input nodes, and the rise kicked G through the output set's gates, which at code 1 settles slowly (37.1 us to wake at sf, 1.62 V, -10 C with `pd` high through power-up). While `start` is high, Mibboostswitch adds four more bias units (`Mibboost[3:0]`, 1 uA) to `cell_ibp`, so I_B runs at about 2 uA until `start` falls and S_B settles while the input nodes are still held. The same case then wakes in 21.0 us.
+
 ## Sizes
 
 | Devices | W/L (um) | Why |
@@ -42,6 +52,9 @@ Matching decides the size (80/16, see below), and the output conductance was the
 | Mbn, Mks, Mkr, Mbleed | 4/4 units: 4, 1, 1, 4 | 0.25 uA per unit |
 | Cc | MIM 30 x 30 | 1.8 pF, 69 degrees at code 1 with the diode load |
 | Mcd, Mcas | 10/1 | equal size at equal current, so `bd` sits at `sa` |
+| Mboost[3:0], Mboostswitch | 4/4, 1/0.15 | four bias units, 1 uA of extra tail while `start` is high |
+| Mibboost[3:0], Mibboostswitch | 4/4, 1/0.15 | four bias units, 1 uA more on `cell_ibp` while `start` is high |
+| Mpassoff, Mibnoff, Minvp, Minvn | 1/0.15, 1/0.15, 1/0.15, 0.42/0.15 | power-down |
 | Mbp, Mib | 80/16, nf 4 | W/L 5 at 1 uA, moderate inversion (gm/I 15.9 per volt at tt). 1280 um2 each put the pair at 0.37 % |
 
 The I_B source's figures in the results table were run with the earlier 200/4 devices and were not run again. With 80/16 the pair's sigma is 0.37 % instead of 0.51 % (from gm/I at the tt operating point and the kit's 5.856 mV um), and I_B over the 1 uA on `cell_ibp` is checked in the channel by the headroom bench's current-ratio row.
