@@ -10,7 +10,7 @@ LEAVES := bias dac gain_core sa_regulator ota rfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/gain_core_shorted.spice \
 	build/netlist/torus_vga_shorted.spice
 XSCHEM_HOME := build/xschem-home
-BENCHES := linearity quad gain gain_sweep gain_mismatch offset bandwidth stability supply function startup step headroom swing overload model
+BENCHES := linearity quad gain gain_sweep gain_mismatch offset bandwidth stability supply function startup step headroom swing overload powerdown noise psrr ripple model
 LOGIC_BENCHES := logic flow
 
 .PHONY: all packages netlist kit layout layout-plot test channel signoff crossings grid model-parameters \

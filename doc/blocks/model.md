@@ -62,11 +62,11 @@ From `signoff sim signoff/torus_vga.toml model --corner C` at each corner, with 
 
 | Corner | Transistors' peak error (%) | Model's peak error (%) | delta_pp |
 |---|---|---|---|
-| tt | 0.225 | 0.251 | 0.026 |
+| tt | 0.143 | 0.189 | 0.046 |
 | ss_cold | 0.108 | 0.227 | 0.119 |
 | ff_hot | 0.502 | 0.542 | 0.040 |
 
-At tt the committed file gives committed_delta_pp = 0.026, the same as the fit of that run. The model reads a little worse than the transistors at every corner, most at ss_cold, where the transistors' error is small and not a clean cube of x_i, so the two-term series cannot follow it.
+The tt row is from the sign-off run with the power-down switches (`signoff run signoff/torus_vga.toml`). The ss_cold and ff_hot rows are from runs before the bias mirrors were resized for matching and were not run again since. At tt the committed file, which is the fit from before the power-down switches, gives committed_delta_pp = 0.031. The model reads a little worse than the transistors at every corner, most at ss_cold, where the transistors' error is small and not a clean cube of x_i, so the two-term series cannot follow it.
 
 On the schematic core, before the code-63 loop was resized (k = 0.95, O1 at 16 nA per square), we compared the interpolated gain of each corner's fit with the gain at every code from the gain sweep at the same corner (`signoff sim signoff/torus_vga.toml gain_sweep --corner C`, schematic). The model is within 0.31 % of the transistors at tt, 0.17 % at ss_cold and 0.41 % at ff_hot, and within 0.03 % over the quad range at every corner. The largest gap is at code 4 at every corner. The binary range's gain rises from code 1 to about code 8 and is nearly flat beyond (at tt 0.989 at code 1, 0.995 at code 4 and 0.997 from code 31), so the log-N line between codes 1 and 47 reads low over the first codes. One gain per range, the mean of its two ends, would be off by up to 0.39 %, 0.21 % and 0.63 %. This comparison was computed from the two runs' printed gains, not in the model bench.
 
