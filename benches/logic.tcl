@@ -77,27 +77,27 @@ foreach line $warnings {
 }
 set lint_failures [llength $warnings]
 
-# testbench around the channel model
-set log [file join $run_dir gain_code_tb.log]
-run_logged [file join $run_dir gain_code_tb_build.log] 0 \
-    iverilog -g2012 -Wall -I $parameters -o gain_code_tb.vvp $rtl $model $testbench
-set text [run_logged $log 0 vvp -n gain_code_tb.vvp]
-set bench_failures [figure $text failures $log]
-foreach line [regexp -all -inline -line {^(?:FAIL|step) .*$} $text] {
-    puts $line
+# Builds a testbench in Icarus and runs it, prints its lines that match the pattern,
+# and returns the figure it prints
+proc icarus {name arguments figure_name pattern} {
+    global run_dir
+    set log [file join $run_dir $name.log]
+    run_logged [file join $run_dir ${name}_build.log] 0 iverilog -g2012 -Wall -o $name.vvp {*}$arguments
+    set text [run_logged $log 0 vvp -n $name.vvp]
+    foreach line [regexp -all -inline -line $pattern $text] {
+        puts $line
+    }
+    return [figure $text $figure_name $log]
 }
+
+# testbench around the channel model
+set bench_failures [icarus gain_code_tb [list -I $parameters $rtl $model $testbench] failures {^(?:FAIL|step) .*$}]
 
 # power-down and wake-up of the channel model, in Icarus and in Verilator
 # The chip's simulations run the model in both. The testbench's computed delays
 # are never zero, which Verilator cannot see, hence --no-sched-zero-delay.
-set log [file join $run_dir powerdown_tb.log]
-run_logged [file join $run_dir powerdown_tb_build.log] 0 \
-    iverilog -g2012 -Wall -I $parameters -o powerdown_tb.vvp $rtl $model $powerdown_testbench
-set text [run_logged $log 0 vvp -n powerdown_tb.vvp]
-set powerdown_failures [figure $text failures $log]
-foreach line [regexp -all -inline -line {^(?:FAIL|powerdown) .*$} $text] {
-    puts $line
-}
+set powerdown_failures [icarus powerdown_tb [list -I $parameters $rtl $model $powerdown_testbench] failures \
+    {^(?:FAIL|powerdown) .*$}]
 
 set log [file join $run_dir powerdown_tb_verilator.log]
 file delete -force powerdown_verilated
@@ -111,14 +111,7 @@ foreach line [regexp -all -inline -line {^FAIL .*$} $text] {
 }
 
 # reset test
-set log [file join $run_dir gain_code_reset_tb.log]
-run_logged [file join $run_dir gain_code_reset_tb_build.log] 0 \
-    iverilog -g2012 -Wall -o gain_code_reset_tb.vvp $rtl $reset_testbench
-set text [run_logged $log 0 vvp -n gain_code_reset_tb.vvp]
-set unknown_outputs [figure $text unknown_outputs $log]
-foreach line [regexp -all -inline -line {^unknown: .*$} $text] {
-    puts $line
-}
+set unknown_outputs [icarus gain_code_reset_tb [list $rtl $reset_testbench] unknown_outputs {^unknown: .*$}]
 
 puts "failures = [expr {$lint_failures + $bench_failures + $powerdown_failures}]"
 puts "unknown_outputs = $unknown_outputs"
