@@ -91,7 +91,7 @@ The review expected about 0.3 ms at code 1. The built channel recovers within 54
 
 ### Planted circuit faults
 
-Circuit slips are kept as patches in `tests/faults/` and planted by the `[[fault]]` entries of `signoff/torus_vga.toml`, which rebuild the netlists with `make netlist` and rerun the named row at every corner. The second one moves figures that the channel model takes (the gain and the linearity curve at code 63). The faulty figures are from `signoff sim` of the row's bench at each corner in a patched copy, and were confirmed by `signoff run signoff/torus_vga.toml --only faults` (extracted gain core, other leaves schematic).
+Circuit slips are kept as patches in `tests/faults/` and planted by the `[[fault]]` entries of `signoff/torus_vga.toml`, which rebuild the netlists with `make netlist` and rerun the named row at every corner. The bit-5 slip moves figures that the channel model takes (the gain and the linearity curve at code 63). The faulty figures are from `signoff sim` of the row's bench at each corner in a patched copy, and were confirmed by `signoff run signoff/torus_vga.toml --only faults` (extracted gain core, other leaves schematic).
 
 | Fault | Slip in `xschem/dac.sch` | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
