@@ -45,7 +45,7 @@ After start-up only M24's 30 nA flows through the detector, and `start` is held 
 
 ### Power-down
 
-While `pd` is high the reference keeps its 1 uA in its own diode, so `iref` and `ng` stay at their levels, and every NMOS branch is cut at its cascode gate instead. The cascodes of `cell_ibp`, `ota_ibp`, the `pb` branch and the DAC reference (M3, M5, M7, M38) share one gate line, `cascode_gate`, which a transmission gate (M47, M48) joins to `iref` while `sleep` is low and M49 pulls to vss while it is high. The line carries no DC current, so the switch costs nothing in accuracy, and on waking it only has to recharge about 0.6 pF from `iref`. The PMOS gate lines `pg`, `pb` and `dac_gate` are not pulled to vdd. They lose their current with the NMOS branches and drift towards vdd on their own leakage, by about 0.3 V in the first 100 us at ss_cold, and they are back within 2 us of `pd` falling. From vdd, as after a power-up with `pd` high, `dac_gate` takes about 7 us to come back (sf, 1.62 V, -10 C, powerdown bench), which is as long as the start timer.
+While `pd` is high the reference keeps its 1 uA in its own diode, so `iref` and `ng` stay at their levels, and every NMOS branch is cut at its cascode gate instead. The cascodes of `cell_ibp`, `ota_ibp`, the `pb` branch and the DAC reference (M3, M5, M7, M38) share one gate line, `cascode_gate`, which a transmission gate (M47, M48) joins to `iref` while `sleep` is low and M49 pulls to vss while it is high. The line carries no DC current, so the switch costs nothing in accuracy, and on waking it only has to recharge about 0.6 pF from `iref`. The PMOS gate lines `pg`, `pb` and `dac_gate` are not pulled to vdd. They lose their current with the NMOS branches and drift towards vdd on their own leakage, by about 0.3 V in the first 100 us at ss_cold, and they are back within 2 us of `pd` falling (a copy of the powerdown bench's deck at ss_cold and code 63 that saves these nodes, schematic blocks with the extracted gain core). From vdd, as after a power-up with `pd` high, `dac_gate` takes about 7 us to come back (a copy of the powerdown bench's deck at sf, 1.62 V, -10 C that saves these nodes, schematic blocks with the extracted gain core), which is as long as the start timer.
 
 The pin `pd` drives only the inverter M45/M46, whose output `pd_b` drives the inverter M55/M56, whose output `sleep` goes to every switch of the channel, here and in the other leaves. Every power-down switch then follows one threshold, near vdd/2, so a slow edge on `pd` cannot leave half of the channel asleep.
 

@@ -38,7 +38,7 @@ While `pd` is high, Mpassoff pulls the pass gate `x` to vdd and Mibnoff holds `c
 
 On waking, `x` starts at vdd and S_A has sagged by up to 1 V. The tail's 0.15 uA alone slews S_A through Cc at about 0.08 V/us, which made the wake-up 28.3 us at ss_cold and 33.3 us at sf, 1.62 V, -10 C (`doc/failures.md`). While `start` is high, Mboostswitch therefore adds four more tail units (`Mboost[3:0]`, 1 uA), and S_A is back at its level before `start` falls. The loop then runs at about eight times its normal gm for those few microseconds. The boost is off in normal operation, so the loop that the phase-margin rows measure is the same as before.
 
-The I_B gate line gets a boost of its own. After a sleep, and most of all after a power-up with `pd` high, `cell_ibp` starts near vdd, and its 1 uA from the bias took about 8 us to bring it back. S_B then rose after `start` had released the input nodes, and the rise kicked G through the output set's gates, which at code 1 settles slowly (37.1 us to wake at sf, 1.62 V, -10 C with `pd` high through power-up). While `start` is high, Mibboostswitch adds four more bias units (`Mibboost[3:0]`, 1 uA) to `cell_ibp`, so I_B runs at about 2 uA until `start` falls and S_B settles while the input nodes are still held. The same case then wakes in 21.0 us.
+The I_B gate line gets a boost of its own. After a sleep, and most of all after a power-up with `pd` high, `cell_ibp` starts near vdd, and its 1 uA from the bias took about 8 us to bring it back (copies of the powerdown bench's deck that save these nodes, schematic blocks with the extracted gain core). S_B then rose after `start` had released the input nodes, and the rise kicked G through the output set's gates, which at code 1 settles slowly (37.1 us to wake at sf, 1.62 V, -10 C with `pd` high through power-up). While `start` is high, Mibboostswitch adds four more bias units (`Mibboost[3:0]`, 1 uA) to `cell_ibp`, so I_B runs at about 2 uA until `start` falls and S_B settles while the input nodes are still held. The same case then wakes in 21.0 us.
 
 ## Sizes
 
