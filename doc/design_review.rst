@@ -385,3 +385,9 @@ is not built yet, and the item stands in ``signoff/pending``.
        clamp at the operating point, and the supply-rejection bench then read the
        reference's own ripple (the iref pin at -16 dB).
      - psrr bench prints the iref pin's ripple
+   * - R42
+     - Returning to x_i = 0.5 after +1.5 halves the pull-back current at code 1, so
+       ss_cold misses the 100 us of ``overload_recovery``.
+     - degrades margin
+     - Circuit unchanged. Documents name the return to x_i = 0.
+     - none, the overload bench returns to 0

@@ -131,7 +131,7 @@ Over 100 fixed-seed mismatch samples at tt, the output offset at code 63 has a s
 
 ## Overload
 
-When x_i goes beyond +-1, the input node on the side whose current would reverse rises until the input devices' drain junctions to the S_A well hold it, and the outputs clip. After the overload, the DAC's current of I_A/2 pulls that node back, so code 1 is the slowest case. After 1 ms at x_i = +-1.5, both outputs are back within 10 mV of their level within these times (sign-off run):
+When x_i goes beyond +-1, the input node on the side whose current would reverse rises until the input devices' drain junctions to the S_A well hold it, and the outputs clip. After the overload, the DAC's I_A/2 less the receiver's current into that node pulls it back. That leaves I_A/2 (1 - |x_i|) after a return to a level x_i of the overload's sign, and code 1, with the smallest I_A, is the slowest case. After 1 ms at x_i = +-1.5 and a return to x_i = 0, both outputs are back within 10 mV of their level within these times (sign-off run):
 
 | Recovery (us) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -139,6 +139,8 @@ When x_i goes beyond +-1, the input node on the side whose current would reverse
 | Code 1, from -1.5 | 53.8 | 60.3 | 45.8 |
 | Code 63, from +1.5 | 7.5 | 7.9 | 7.7 |
 | Code 63, from -1.5 | 7.5 | 7.9 | 7.7 |
+
+A return to a level of the overload's sign therefore recovers more slowly. At code 1 a return to x_i = 0.5 fails the 100 us of overload_recovery at ss_cold. The overload bench does not run that case.
 
 ## Power-down and wake-up
 

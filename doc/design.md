@@ -78,7 +78,7 @@ Each cell gives powerdown_current and wakeup, the worst of both codes and all th
 
 In normal operation |x_i| stays below 1 and both branches of the input side carry current. When the receiver drives x_i beyond +-1, one branch's current would have to reverse. For x_i = +1.5 the receiver pushes 1.5 I_A/2 into in_n while the DAC sinks only I_A/2 there, so the input devices on that side turn off and in_n rises until the drain junctions of the input devices to the S_A well hold it, at 1.97 V at tt against 0.60 V in normal operation at code 1. The other input node falls (to 0.55 V at tt, code 1), and the outputs clip about 0.4 V away from their level at code 1 and 0.53 V away at code 63. Below code 32 the quad is bypassed, so h_n follows in_n.
 
-When x_i returns, only the DAC's half current of I_A/2 pulls the high node back down, so code 1 is the slow case. The recovery time is close to the input node's capacitance (3.05 pF at tt, row node_capacitance) slewed by about 1.4 V at 80 nA. Recovery is measured by `benches/overload.sp` (own row overload_recovery, at most 100 us, the start-up row's bound). At codes 1 and 63 the bench holds x_i at 0 for 200 us, drives it to +1.5 for 1 ms, back to 0 for about 1.2 ms, to -1.5 for 1 ms and back to 0, with 2 us edges. Each recovery runs from the start of the return edge until both outputs stay within 10 mV of their level just before the overload. The figures below are from `signoff sim signoff/torus_vga.toml overload --corner C` (extracted gain core, other leaves schematic):
+When x_i returns to 0, only the DAC's half current of I_A/2 pulls the high node back down, so code 1 is the slow case. The recovery time is close to the input node's capacitance (3.05 pF at tt, row node_capacitance) slewed by about 1.4 V at 80 nA. Recovery is measured by `benches/overload.sp` (own row overload_recovery, at most 100 us, the start-up row's bound). At codes 1 and 63 the bench holds x_i at 0 for 200 us, drives it to +1.5 for 1 ms, back to 0 for about 1.2 ms, to -1.5 for 1 ms and back to 0, with 2 us edges. Each recovery runs from the start of the return edge until both outputs stay within 10 mV of their level just before the overload. The figures below are from `signoff sim signoff/torus_vga.toml overload --corner C` (extracted gain core, other leaves schematic):
 
 | Recovery (us) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -87,7 +87,7 @@ When x_i returns, only the DAC's half current of I_A/2 pulls the high node back 
 | Code 63, from +1.5 | 5.8 | 6.0 | 5.9 |
 | Code 63, from -1.5 | 5.8 | 6.0 | 6.0 |
 
-The review expected about 0.3 ms at code 1. The built channel recovers within 54 us at every corner, so we left the input node unbounded and changed no leaf for it.
+The review expected about 0.3 ms at code 1. The built channel recovers within 54 us at every corner when x_i returns to 0, so we left the input node unbounded and changed no leaf for it.
 
 ### Planted circuit faults
 
